@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# __init__.py      shrubcell layout primitives for SKY130 and SG13G2
+# ----------------------------------------------------------------------------
+
+class LayoutError(ValueError):
+    """Parameters that no legal layout can meet."""
+
+
+class KitError(ValueError):
+    """A kit that shrubcell does not know, or that is missing here."""

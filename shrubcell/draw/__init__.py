@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# __init__.py      Rectangles, cut arrays and labels in nm
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from shrubcell import LayoutError
+
+
+class Canvas:
+    """One top cell drawn on integer nm coordinates (DBU 1 nm)."""
+
+    def __init__(self, kit, name):
+        self.kit = kit
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in kit.layers.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} box ({x0}, {y0}, {x1}, {y1}) nm")
+        self.cell.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Square cuts of one size, centred in a box, as many as fit."""
+        grid = self.kit.rule("grid")
+        nx = (x1 - x0 + space) // (size + space)
+        ny = (y1 - y0 + space) // (size + space)
+        if nx < 1 or ny < 1:
+            raise LayoutError(f"no {layer} cut of {size} nm fits in "
+                              f"{x1 - x0} x {y1 - y0} nm")
+        pitch = size + space
+        ox = x0 + ((x1 - x0 - (nx * pitch - space)) // 2) // grid * grid
+        oy = y0 + ((y1 - y0 - (ny * pitch - space)) // 2) // grid * grid
+        for i in range(nx):
+            for j in range(ny):
+                x, y = ox + i * pitch, oy + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+        return nx * ny
+
+    def bbox(self):
+        box = self.cell.bbox()
+        return box.left, box.bottom, box.right, box.top
+
+    def area(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.index[layer])).area()

@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# sky130.py      SKY130A kit table: layers, rules, devices
+# ----------------------------------------------------------------------------
+
+import dataclasses
+
+from shrubcell import KitError
+from shrubcell.kits import pdk_root, read_lyp
+
+# Rule distances in nm, each with its name in the kit's KLayout deck
+# libs.tech/klayout/drc/sky130A.lydrc. The deck has no nsd.5a, so that
+# one is taken from the periphery rules, as Magic's CIF output grows it.
+RULES = {
+    "grid":               (5,   "x.1b"),
+    "poly_width":         (150, "poly.1a"),
+    "poly_space":         (210, "poly.2"),
+    "poly_field_diff":    (75,  "poly.4"),
+    "gate_tap":           (300, "poly.6"),
+    "sd_length":          (250, "poly.7"),
+    "poly_endcap":        (130, "poly.8"),
+    "gate_width":         (420, "difftap.2"),
+    "difftap_space":      (270, "difftap.3"),
+    "npc_width":          (270, "npc.1"),
+    "npc_gate":           (90,  "npc.4"),
+    "licon":              (170, "licon.1"),
+    "licon_space":        (170, "licon.2"),
+    "licon_diff_enc":     (40,  "licon.5"),
+    "licon_diff_enc_end": (60,  "licon.5c"),
+    "licon_tap_enc":      (120, "licon.7"),
+    "licon_poly_enc":     (50,  "licon.8"),
+    "licon_poly_enc_end": (80,  "licon.8a"),
+    "licon_gate":         (55,  "licon.11"),
+    "poly_licon_diff":    (190, "licon.14"),
+    "npc_licon_enc":      (100, "licon.15"),
+    "li_width":           (170, "li.1"),
+    "li_space":           (170, "li.3"),
+    "li_licon_enc_end":   (80,  "li.5"),
+    "mcon":               (170, "ct.1"),
+    "mcon_space":         (190, "ct.2"),
+    "m1_width":           (140, "m1.1"),
+    "m1_space":           (140, "m1.2"),
+    "m1_mcon_enc":        (30,  "m1.4"),
+    "m1_mcon_enc_end":    (60,  "m1.5"),
+    "via":                (150, "via.1a"),
+    "via_space":          (170, "via.2"),
+    "m1_via_enc":         (55,  "via.4a"),
+    "m1_via_enc_end":     (85,  "via.5a"),
+    "m2_width":           (140, "m2.1"),
+    "m2_space":           (140, "m2.2"),
+    "m2_via_enc":         (55,  "m2.4"),
+    "m2_via_enc_end":     (85,  "m2.5"),
+    "implant_enc":        (125, "nsd.5a"),
+    "min_length":         (150, "poly.1a"),
+}
+
+LAYERS = {
+    "diff":  "diff.drawing",
+    "tap":   "tap.drawing",
+    "nwell": "nwell.drawing",
+    "nsdm":  "nsdm.drawing",
+    "psdm":  "psdm.drawing",
+    "poly":  "poly.drawing",
+    "npc":   "npc.drawing",
+    "licon": "licon1.drawing",
+    "li":    "li1.drawing",
+    "mcon":  "mcon.drawing",
+    "met1":  "met1.drawing",
+    "via":   "via.drawing",
+    "met2":  "met2.drawing",
+    "li_label":   "li1.label",
+    "met1_label": "met1.label",
+    "met2_label": "met2.label",
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Kit:
+    name: str
+    source: str
+    layers: dict
+    rules: dict
+    nmos: str
+    pmos: str
+
+    def rule(self, key):
+        return self.rules[key][0]
+
+    def rule_name(self, key):
+        return self.rules[key][1]
+
+
+def load():
+    lyp = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    table = read_lyp(lyp)
+    missing = [name for name in LAYERS.values() if name not in table]
+    if missing:
+        raise KitError(f"{lyp} names no layer {', '.join(missing)}")
+    layers = {key: table[name] for key, name in LAYERS.items()}
+    return Kit(name="sky130", source=str(lyp), layers=layers, rules=dict(RULES),
+               nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8")
