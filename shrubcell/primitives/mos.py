@@ -49,7 +49,7 @@ class MultiFinger:
 
     def __init__(self, kit, polarity, wf, nf, l, islands=1, gate_ends="one",
                  dummies=2, guard_ring=True, name="mos"):
-        self.kit = kits.load(kit) if isinstance(kit, str) or kit is None else kit
+        self.kit = kit if hasattr(kit, "rule") else kits.load(kit)
         if polarity not in ("n", "p"):
             raise LayoutError(f"polarity = {polarity!r} must be 'n' or 'p'")
         if polarity == "p":
@@ -347,21 +347,26 @@ class MultiFinger:
                 "area_um2": (x1 - x0) * (y1 - y0) / 1e6, "devices": self.devices}
 
     def write(self, gds, spice):
-        """GDS and SPICE through temporary names, so a failed build leaves no half cell."""
+        """Both views to temporary names first, then renamed: a failed build leaves no half cell."""
         c = self.canvas or self.draw()
+        text = self.spice()
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
-        for path, writer in ((pathlib.Path(gds), lambda p: c.layout.write(str(p), options)),
-                             (pathlib.Path(spice), lambda p: p.write_text(self.spice()))):
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-            try:
+        writers = ((pathlib.Path(gds), lambda p: c.layout.write(str(p), options)),
+                   (pathlib.Path(spice), lambda p: p.write_text(text)))
+        staged = []
+        try:
+            for path, writer in writers:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+                staged.append((temporary, path))
                 writer(temporary)
+            for temporary, path in staged:
                 os.replace(temporary, path)
-            finally:
+        finally:
+            for temporary, _ in staged:
                 if temporary.exists():
                     temporary.unlink()
-
 
 def _box(x0, y0, x1, y1):
     return db.Box(x0, y0, x1, y1)
