@@ -26,8 +26,9 @@ test: install
 	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$rc
 
-# od8 and od16 drawing attempts, outside CI
+# od8 and od16 attempts, outside CI; the DRC run fails by design
 attempts: install
+	$(PYTHON) benches/sky130/od_models.py
 	$(PYTHON) benches/sky130/od_attempts.py
 	signoff run $(BUILD)/attempts/attempts.toml --only drc,lvs
 
