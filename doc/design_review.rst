@@ -1,0 +1,176 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst      Review findings and what holds each
+.. ---------------------------------------------------------------------------
+
+===============
+Design review
+===============
+
+1 Findings of the plan review
+=============================
+
+The findings R1 to R19 of the plan's design review are listed in the following
+table with their fix and the test or run that holds each in this project.
+"Not built yet" names the part and the pending row that will hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ``w=64 nf=32`` picks the wrong SKY130 model bin; ``w=4 nf=2`` reads 158 µA against 171 µA
+     - high
+     - device line at the island width, ``nf=1``, finger islands as ``m``
+     - SKY130: ``test_r1_drain_current_32x`` (32.000 ×, commit 15a7d0a, 2026-12-24), LVS of ``w2n32`` in the ``mos_sky130``
+       run. SG13G2: not built yet (``mos_sg13g2:*``)
+   * - R2
+     - amplifier ``.op`` has no DC path with the clock held
+     - high
+     - pseudo-resistors, continuous-time CMFB, ``RST``
+     - not built yet (``ccia_sky130:*``, ``ccia_sg13g2:*``)
+   * - R3
+     - CI signs off layouts that nothing has built
+     - high
+     - ``.ci/run`` runs ``make all`` before the tests and sign-off
+     - ``.ci/run`` on a clean clone with an empty HOME (SKY130). SG13G2 build and fault
+       ``build`` entries: not built yet
+   * - R4
+     - shorted gates hide the island-gap poly
+     - high
+     - equal currents into every gate terminal
+     - not built yet (``brief:mos:rg_estimate``, ``mos_sky130:spec:rg_error_*``)
+   * - R5
+     - ``od8``, ``od16`` islands below the kit's least gate width
+     - high
+     - refusal with the rule's name; three recorded attempts per cell
+     - ``test_mos_refusals.py`` (``od5``, ``od8``, ``od16``, 0.667 µm off grid); attempts in
+       Multi-finger nMOS primitive, section 6. SG13G2: not built yet
+   * - R6
+     - transient noise sources unsized and misplaced
+     - high
+     - drain-source sources fitted to ``.noise``
+     - not built yet (``ccia_*:*``)
+   * - R7
+     - one-bin PSD scatters by about 100 %
+     - high
+     - band average, long enough run, scatter printed
+     - not built yet (``ccia_*:*``)
+   * - R8
+     - inverted output passes a magnitude gain
+     - medium
+     - sign from the fundamental's phase
+     - not built yet (``ccia_*:*``)
+   * - R9
+     - unchopped first-stage sources leave about 0.9 mV offset sigma
+     - high
+     - chop every first-stage current source
+     - not built yet (``ccia_*:*``)
+   * - R10
+     - 8 µA tail misses noise at ``ss_hot`` on some seeds
+     - high
+     - 10 µA to 12 µA tail on SKY130, wider pair on SG13G2
+     - not built yet (``ccia_*:*``)
+   * - R11
+     - CI runs past 60 minutes on 2 cores
+     - high
+     - short bench forms sized from measured cost
+     - ``taskset -c 0,1 bash .ci/run`` timed for the sweep (CI budget, section 2); amplifier not
+       built yet
+   * - R12
+     - 10 mV input clips the SG13G2 output
+     - high
+     - 2.5 mV input, output peak printed
+     - not built yet (``ccia_sg13g2:*``)
+   * - R13
+     - access-only Rg misses Magic's channel-centre extraction by 59 %
+     - high
+     - estimate models the extracted network
+     - not built yet (``brief:mos:rg_estimate``)
+   * - R14
+     - extracted ``od2`` reads below ``w2n32``; reference goal never computable
+     - high
+     - goal on the layout value; reference cells held by rows
+     - goals open in the ``mos_sky130`` run until the Rg bench exists
+       (``mos_sky130:goals:*``)
+   * - R15
+     - CI signed off the copied limits files
+     - high
+     - ``.ci/run`` skips ``*.limits.toml``
+     - ``.ci/run`` on a clean clone
+   * - R16
+     - ``rg_od4 > rg_w2n32`` on extracted figures cannot hold
+     - high
+     - ordering on the layout value; extracted ``od4`` against a hand value
+     - not built yet (``brief:mos:rg_estimate``)
+   * - R17
+     - the project cannot mark a locked row out of reach
+     - medium
+     - three attempts recorded per cell; rows stay open
+     - Multi-finger nMOS primitive, section 6; ``mos_sky130:spec:*_od8``, ``*_od16`` rows
+   * - R18
+     - channel-width test counted dummies (72 µm for ``w2n32``)
+     - medium
+     - count G-net gates only; dummies checked apart
+     - ``test_channel_width_and_gates``
+   * - R19
+     - matching item dropped rows it did not meet
+     - medium
+     - drop only rows that are met
+     - not built yet (``match_*:*``)
+
+2 Cases of the second plan review
+=================================
+
+The five cases of the second plan review are listed in the following table.
+Cases C1 to C4 concern parts that are not built. Their figures were
+recomputed with a short Python calculation (0.505 V ripple, 21.0 nV/√Hz,
+39.46 dB, 4.1 % scatter at 0.1 s), nothing was simulated, and each rule is
+written into the reason of the part's pending row. C5 was run in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - ``RST`` stores no OTA offset; 5 mV × 101 gives 0.5 V chopper ripple, which with the
+       0.3 V signal peak clips the 1.08 V SG13G2 supply
+     - high
+     - during ``RST`` hold the chopper phase and short each Cf, OTA stable at unity feedback
+     - not built yet; rule in ``ccia_sky130:*`` and ``ccia_sg13g2:*``
+   * - C2
+     - noise bench leaves out the input chopper's on-resistance (21 nV/√Hz for 20 kΩ at
+       125 °C) and the pseudo-resistors
+     - high
+     - white-noise sources for both, sized from ``.noise`` per corner; whole-amplifier
+       ``.noise`` at ``ss_hot`` as the check
+     - not built yet; rule in ``ccia_*:*``
+   * - C3
+     - SG13G2 extractor has no same-layer coupling; 3.2 fF beside X moves the gain to
+       39.46 dB unseen
+     - high
+     - sidewall coupling from spacing and parallel length
+     - not built yet; rule in ``brief:extract:sg13g2_rc`` (two parallel lines against Magic and
+       a hand value)
+   * - C4
+     - a 0.1 s noise run scatters 4.1 %, and a fixed seed hides a 41 nV/√Hz miss
+     - high
+     - report band average plus twice the scatter; CI length that a sound design passes
+     - not built yet; rule in ``ccia_*:*``
+   * - C5
+     - gap weight ``((N − j)/N)²`` is twice too high with both gate ends (76 Ω against 11 Ω
+       of gap poly for ``od4``)
+     - medium (no locked cell uses two ends)
+     - weight ``((N/2 − j)/N)²`` with both ends
+     - ``benches/sky130/gap_weight.cir``: 75.95 Ω one end, 10.85 Ω both ends, equal to
+       86.8 Ω × 14/16 and × 2/16 (ngspice 45, commit 15a7d0a, 2026-12-24). Estimate and its test: not built
+       yet (``brief:mos:rg_estimate``)

@@ -44,7 +44,7 @@ The library is laid out as shown below.
 | `shrubcell/draw/`       | rectangles, cut arrays and labels |
 | `shrubcell/primitives/` | `mos.py`, the multi-finger, multi-island MOS |
 | `shrubcell/build.py`    | the sweep cells and their table |
-| `benches/sky130/`       | drawing attempts for cells that the kit cannot hold |
+| `benches/sky130/`       | `od8`/`od16` attempts (`make attempts`, outside CI) and the island-gap weight bench |
 | `signoff/`              | one configuration per design, the locked limits and `pending` |
 | `tests/`                | pytest |
 | `doc/`                  | datasheets and the design review |
@@ -53,6 +53,8 @@ Generated layouts and netlists go to `build/`, which git ignores.
 
 ## 4 Documents
 
-- Multi-finger nMOS primitive (the datasheet of the primitive and the SKY130 sweep)
-- Design review (findings and the test or run that covers each)
-- CI budget (measured run times)
+The documents under `doc/` are listed below.
+
+- Multi-finger nMOS primitive: parameters, ports, the SKY130 cell table and the `od8`/`od16` attempts
+- Design review: each finding with its fix and the test or run that holds it
+- CI budget: measured run times on two cores
