@@ -33,10 +33,10 @@ Step                                       Wall time    Note
 ========================================== ============ ===============================================
 
 The single ``mos_sky130`` run reports 7.4 s for DRC, 4.8 s for LVS and
-6.5 s for pex; the checks overlap, so their sum exceeds the wall time. A
-clone outside the workspace has no lock beside it, so the run reports its
-lock comparison as not applicable there; in the workspace ``signoff lock``
-passed on the tree of the same commit.
+6.5 s for pex; the checks overlap, so their sum exceeds the wall time.
+Outside the workspace the run has no ``../shared/lock``, so its lock
+comparison is not applicable there; in the workspace ``signoff lock`` passed
+on the tree of the same commit.
 
 3 Not in CI
 ===========
