@@ -11,7 +11,6 @@ import pytest
 from shrubcell import kits
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ("w2n32", "w1n64", "w05n128", "od2", "od4", "w2n4_both", "w2n4_strip")
 
 
 @pytest.fixture(scope="session")

@@ -77,6 +77,30 @@ def test_missing_pdk_root(monkeypatch):
         mos()
 
 
+def test_kit_without_layer_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="layer properties file .* is missing"):
+        mos()
+
+
+def test_garbled_layer_file(monkeypatch, tmp_path):
+    lyp = tmp_path / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    lyp.parent.mkdir(parents=True)
+    lyp.write_text("<layer-properties><name>garbled</name></layer-properties>\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="no layer names"):
+        mos()
+
+
+def test_layer_file_without_poly(monkeypatch, tmp_path):
+    lyp = tmp_path / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    lyp.parent.mkdir(parents=True)
+    lyp.write_text("<layer-properties><name>diff.drawing - 65/20</name></layer-properties>\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="names no layer .*poly.drawing"):
+        mos()
+
+
 def test_build_of_unknown_kit_fails(capsys):
     assert build.main(["--kit", "nokit", "--out", "unused"]) == 1
     assert "nokit" in capsys.readouterr().err
