@@ -45,6 +45,3 @@ class Canvas:
     def bbox(self):
         box = self.cell.bbox()
         return box.left, box.bottom, box.right, box.top
-
-    def area(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.index[layer])).area()
