@@ -8,6 +8,7 @@ import pytest
 from shrubcell import LayoutError
 from shrubcell.build import SWEEP
 from shrubcell.measure import read, within
+from shrubcell.primitives.mos import BORDER, MultiFinger
 
 TABLE = {name: (wf, nf, islands, options) for name, wf, nf, islands, options in SWEEP["sky130"]}
 DUMMIES = 2
@@ -40,9 +41,11 @@ def test_guard_ring_closed_and_strip_open(built, sky130):
     assert read(built / "gds" / "w2n4_strip.gds", sky130)["taps"] == [{"holes": 0}]
 
 
-def test_gate_ends(built, sky130):
-    assert read(built / "gds" / "w2n4_both.gds", sky130)["gate_contacts"] == ["above", "below"]
-    assert read(built / "gds" / "w2n32.gds", sky130)["gate_contacts"] == ["above"]
+@pytest.mark.parametrize("cell", sorted(TABLE))
+def test_gate_ends(built, sky130, cell):
+    both = TABLE[cell][3].get("gate_ends") == "both"
+    sides = ["above", "below"] if both else ["above"]
+    assert read(built / "gds" / f"{cell}.gds", sky130)["gate_contacts"] == sides
 
 
 # tolerance just inside and just past 0.5 %
@@ -99,3 +102,33 @@ def test_two_gate_labels_refused(tmp_path, sky130):
 def test_gate_label_off_poly_refused(tmp_path, sky130):
     with pytest.raises(LayoutError, match="0 poly"):
         read(_cell(tmp_path, sky130, [(5000, 5000)]), sky130)
+
+
+# ----------------------------------------------------------------------------
+# Planned extent, which the database range check uses
+# ----------------------------------------------------------------------------
+
+EXTENT_CASES = [
+    {"wf": 2.0, "nf": 32},
+    {"wf": 0.42, "nf": 1},
+    {"wf": 0.42, "nf": 1, "dummies": 0},
+    {"wf": 0.42, "nf": 1, "dummies": 1, "gate_ends": "both"},
+    {"wf": 2.0, "nf": 3, "gate_ends": "both"},
+    {"wf": 2.0, "nf": 3, "guard_ring": False},
+    {"wf": 2.0, "nf": 2, "dummies": 0, "guard_ring": False},
+    {"wf": 1.26, "nf": 5, "islands": 3, "dummies": 3},
+    {"wf": 2.0, "nf": 32, "islands": 4, "l": 0.5},
+]
+
+
+@pytest.mark.parametrize("case", EXTENT_CASES, ids=lambda c: "-".join(f"{k}{v}" for k, v in c.items()))
+def test_extent_bounds_drawn_cell(case):
+    args = dict(case)
+    device = MultiFinger("sky130", "n", l=args.pop("l", 0.15), **args)
+    x0, y0, x1, y1 = device.extent()
+    box = device.draw().cell.bbox()
+    assert x0 <= box.left and y0 <= box.bottom and box.right <= x1 and box.top <= y1, box
+
+    # the row itself is counted exactly; only the border is a bound
+    assert box.width() >= x1 - x0 - 2 * BORDER
+    assert box.height() >= y1 - y0 - 2 * BORDER

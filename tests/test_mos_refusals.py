@@ -9,6 +9,7 @@ import pytest
 
 from shrubcell import KitError, LayoutError
 from shrubcell import build
+from shrubcell.primitives import mos as mos_module
 from shrubcell.primitives.mos import MultiFinger
 
 
@@ -127,3 +128,39 @@ def test_crashed_write_leaves_good_cell(tmp_path, monkeypatch):
     monkeypatch.undo()
     assert (gds.read_bytes(), spice.read_text()) == before
     assert sorted(os.listdir(tmp_path)) == ["c.gds", "c.spice"]
+
+
+# ----------------------------------------------------------------------------
+# One finger at the least legal width
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gate_ends", ["one", "both"])
+@pytest.mark.parametrize("dummies", [0, 1, 2])
+def test_one_finger_draws_at_least_width(gate_ends, dummies):
+    device = mos(wf=0.42, nf=1, gate_ends=gate_ends, dummies=dummies)
+    assert device.draw().cell.bbox().width() > 0
+
+
+# ----------------------------------------------------------------------------
+# Layout database range: 32-bit coordinates at 1 nm
+# ----------------------------------------------------------------------------
+
+LIMIT_NM = 2 ** 31 - 1
+WF_INSIDE_NM = (LIMIT_NM - mos_module.BORDER) // 5 * 5
+
+
+def test_database_limit_just_inside():
+    device = mos(wf=WF_INSIDE_NM / 1000, nf=1)
+    assert max(abs(v) for v in device.extent()) <= LIMIT_NM
+
+
+def test_database_limit_just_past():
+    with pytest.raises(LayoutError, match=r"2147483647 nm.*layout database"):
+        mos(wf=(WF_INSIDE_NM + 5) / 1000, nf=1)
+
+
+@pytest.mark.parametrize("change", [{"wf": 1e9}, {"nf": 10 ** 9}, {"l": 1e7},
+                                    {"dummies": 10 ** 9}, {"wf": 2e6, "nf": 1, "islands": 2 * 10 ** 6}])
+def test_database_limit_refused_before_drawing(change):
+    with pytest.raises(LayoutError, match="layout database"):
+        mos(**change)

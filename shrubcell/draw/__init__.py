@@ -26,7 +26,7 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(db.Text(text, db.Trans(x, y)))
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """Square cuts of one size, centred in a box, as many as fit."""
+        """Square cuts of one size, centred in a box, as many as fit; returns their extent."""
         grid = self.kit.rule("grid")
         nx = (x1 - x0 + space) // (size + space)
         ny = (y1 - y0 + space) // (size + space)
@@ -40,7 +40,7 @@ class Canvas:
             for j in range(ny):
                 x, y = ox + i * pitch, oy + j * pitch
                 self.box(layer, x, y, x + size, y + size)
-        return nx * ny
+        return ox, oy, ox + nx * pitch - space, oy + ny * pitch - space
 
     def bbox(self):
         box = self.cell.bbox()

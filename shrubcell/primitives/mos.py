@@ -25,6 +25,12 @@ BUS_WIDTH   = 500
 RING_GAP    = 400      # drawn shapes to tap ring
 RING_WIDTH  = 410
 
+# Room outside the row for busses, bars, straps, ring and implants
+BORDER      = 2500
+
+# Layout database: 32-bit coordinates at 1 nm per unit
+DATABASE_LIMIT = 2 ** 31 - 1
+
 
 def _number(name, value, integer=False):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -100,9 +106,32 @@ class MultiFinger:
         self.island_nm, self.l_nm = island, l_nm
         self.canvas = None
 
+        x0, y0, x1, y1 = self.extent()
+        reach = max(-x0, -y0, x1, y1)
+        if reach > DATABASE_LIMIT:
+            raise LayoutError(
+                f"the cell would reach {reach} nm from its origin (a row of "
+                f"{(x1 - x0 - 2 * BORDER) / 1000:g} x {(y1 - y0 - 2 * BORDER) / 1000:g} um "
+                f"and {BORDER} nm around it), beyond {DATABASE_LIMIT} nm, the coordinate "
+                f"limit of the layout database (32 bits at 1 nm)")
+
     # ------------------------------------------------------------------------
     # Row plan
     # ------------------------------------------------------------------------
+
+    def extent(self):
+        """Bound of the drawn cell in nm, counted without drawing: the row and BORDER."""
+        d, nf, gate = self.dummies, self.nf, self.l_nm
+        length = STRIP_END + (d + nf - 1) * STRIP_INNER + (d + nf) * gate
+        breaks = nf % 2 == 1 and d > 0
+        length += STRIP_END if (d == 0 or breaks) else STRIP_INNER
+        if breaks:
+            length += self.kit.rule("difftap_space") + STRIP_END
+        if d:
+            length += d * gate + (d - 1) * STRIP_INNER + STRIP_END
+        n = self.islands
+        height = n * self.island_nm + (n - 1) * self.kit.rule("difftap_space")
+        return -BORDER, -BORDER, length + BORDER, height + BORDER
 
     def _plan(self):
         """Strips and gates from left to right, with x ranges in nm."""
@@ -175,14 +204,11 @@ class MultiFinger:
             lx0 = s["x0"] + k.rule("licon_gate") if s["gate_left"] else \
                 s["x1"] - k.rule("licon_gate") - lic
             s["lx"] = (lx0, lx0 + lic)
-            ys = []
+            arrays = []
             for i in range(n):
                 y0 = i * (wi + gap)
-                c.cuts("licon", lx0, y0 + enc, lx0 + lic, y0 + wi - enc, lic, lic_sp)
-            shapes = list(c.cell.shapes(c.index["licon"]).each_overlapping(
-                _box(lx0, -1, lx0 + lic, top + 1)))
-            ys = [sh.box.bottom for sh in shapes] + [sh.box.top for sh in shapes]
-            y0, y1 = min(ys) - li_end, max(ys) + li_end
+                arrays.append(c.cuts("licon", lx0, y0 + enc, lx0 + lic, y0 + wi - enc, lic, lic_sp))
+            y0, y1 = arrays[0][1] - li_end, arrays[-1][3] + li_end
             s["y"] = (y0, y1)
             cx = lx0 + lic // 2
             s["m"] = (cx - 130, cx + 130)
@@ -207,9 +233,10 @@ class MultiFinger:
 
         bars = []
         least_bar = lic + 2 * k.rule("licon_poly_enc")
+        least_strap = max(least_bar, mc + 2 * k.rule("m1_mcon_enc_end"))
         ax0, ax1 = active[0]["x0"], active[-1]["x1"]
-        if ax1 - ax0 < least_bar:
-            grow = (least_bar - (ax1 - ax0) + 9) // 10 * 5
+        if ax1 - ax0 < least_strap:
+            grow = (least_strap - (ax1 - ax0) + 9) // 10 * 5
             ax0, ax1 = ax0 - grow, ax1 + grow
         for y0, y1 in bar_y:
             bars.append(("active", ax0, y0, ax1, y1))
@@ -236,10 +263,9 @@ class MultiFinger:
         for kind, x0, y0, x1, y1 in bars:
             c.box("poly", x0, y0, x1, y1)
             ly0, ly1 = y0 + li_end, y1 - li_end
-            c.cuts("licon", x0 + pe, ly0, x1 - pe, ly1, lic, lic_sp)
-            shapes = list(c.cell.shapes(c.index["licon"]).each_overlapping(_box(x0, y0, x1, y1)))
-            nx0 = min(sh.box.left for sh in shapes) - k.rule("npc_licon_enc")
-            nx1 = max(sh.box.right for sh in shapes) + k.rule("npc_licon_enc")
+            cx0, _, cx1, _ = c.cuts("licon", x0 + pe, ly0, x1 - pe, ly1, lic, lic_sp)
+            nx0 = cx0 - k.rule("npc_licon_enc")
+            nx1 = cx1 + k.rule("npc_licon_enc")
             key = y0
             old = npc_boxes.get(key, (nx0, nx1))
             npc_boxes[key] = (min(old[0], nx0), max(old[1], nx1))
@@ -342,7 +368,8 @@ class MultiFinger:
     def summary(self):
         c = self.canvas or self.draw()
         x0, y0, x1, y1 = c.bbox()
-        return {"cell": self.name, "wf_um": self.wf, "nf": self.nf, "islands": self.islands,
+        return {"cell": self.name, "wf_um": self.wf, "l_um": self.l, "nf": self.nf,
+                "islands": self.islands,
                 "island_um": self.island_nm / 1000,
                 "area_um2": (x1 - x0) * (y1 - y0) / 1e6, "devices": self.devices}
 
@@ -367,6 +394,3 @@ class MultiFinger:
             for temporary, _ in staged:
                 if temporary.exists():
                     temporary.unlink()
-
-def _box(x0, y0, x1, y1):
-    return db.Box(x0, y0, x1, y1)
