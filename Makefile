@@ -7,7 +7,12 @@ KIT    ?= sky130
 KITS   := sky130
 BUILD  ?= build
 
-.PHONY: sweep all install test attempts clean
+# own split: make split WF=3 NF=20 [L= ISLANDS= GATE_ENDS= DUMMIES= RING=no NAME=]
+SPLIT_ARGS = --wf $(WF) --nf $(NF) $(if $(L),--l $(L)) $(if $(ISLANDS),--islands $(ISLANDS)) \
+             $(if $(GATE_ENDS),--gate-ends $(GATE_ENDS)) $(if $(DUMMIES),--dummies $(DUMMIES)) \
+             $(if $(filter no,$(RING)),--no-ring) $(if $(NAME),--name $(NAME))
+
+.PHONY: sweep all install test split attempts clean
 
 # default: sweep of the default kit
 sweep: install
@@ -17,14 +22,28 @@ sweep: install
 all: install
 	@set -e; for kit in $(KITS); do $(PYTHON) -m shrubcell.build --kit $$kit --out $(BUILD); done
 
-install:
+# once per build folder, so that parallel splits do not reinstall at the same time
+install: $(BUILD)/.installed
+
+$(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e .
+	@mkdir -p $(BUILD) && touch $@
 
 # pytest exit 5 (no tests collected) fails too
 test: install
 	@$(PYTHON) -m pytest -q; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$rc
+
+# one split through DRC, LVS and extraction, outside CI; the verdict is PARTIAL
+split: install
+	$(if $(and $(WF),$(NF)),,$(error make split needs WF and NF, as in make split WF=3 NF=20))
+	@set -e; \
+	out=$$($(PYTHON) -m shrubcell.build --kit $(KIT) --out $(BUILD) $(SPLIT_ARGS)); \
+	echo "$$out"; \
+	config=$$(echo "$$out" | sed -n 's/^configuration //p'); \
+	signoff run $$config --only drc,lvs,pex; \
+	signoff extract $$config
 
 # od8 and od16 attempts, outside CI; the DRC run fails by design
 attempts: install
