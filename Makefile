@@ -22,11 +22,17 @@ sweep: install
 all: install
 	@set -e; for kit in $(KITS); do $(PYTHON) -m shrubcell.build --kit $$kit --out $(BUILD); done
 
-# once per build folder, so that parallel splits do not reinstall at the same time
+# Install once per build folder, so that parallel splits do not reinstall at
+# once, and again where another clone has installed its own tree since.
+PIP_INSTALL = $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e .
+THIS_TREE   = $(PYTHON) -I -c "import pathlib, shrubcell; \
+              raise SystemExit(pathlib.Path(shrubcell.__file__).resolve().parents[1] != pathlib.Path.cwd().resolve())"
+
 install: $(BUILD)/.installed
+	@$(THIS_TREE) 2>/dev/null || $(PIP_INSTALL)
 
 $(BUILD)/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e .
+	$(PIP_INSTALL)
 	@mkdir -p $(BUILD) && touch $@
 
 # pytest exit 5 (no tests collected) fails too
