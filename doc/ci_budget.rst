@@ -9,12 +9,13 @@ CI budget
 1 Method
 ========
 
-Each step was run once in a fresh clone of commit 15a7d0a on 2026-12-24,
-pinned to two cores with ``taskset -c 0,1`` and with an empty HOME. The
-Python packages were already installed, so the pip steps only checked them.
-Wall time is from ``date`` before and after the command. These are
-benchmarks: no test checks a time, and CI is bounded only by its 60-minute
-limit on 2 cores (design review, finding R11).
+Each step was run once in a fresh clone of commit a31d34d on 2026-12-25,
+with a copy of the locked folder beside it, pinned to two cores with
+``taskset -c 0,1`` and with an empty HOME. The Python packages were already
+installed, so the pip steps only checked them. Wall time is from ``date``
+before and after the command. These are benchmarks: no test checks a time,
+and CI is bounded only by its 60-minute limit on 2 cores (design review,
+finding R11).
 
 2 Results
 =========
@@ -26,22 +27,45 @@ run one by one with ``build/`` removed before ``make all``.
 ========================================== ============ ===============================================
 Step                                       Wall time    Note
 ========================================== ============ ===============================================
-``bash .ci/run``, whole                    26.2 s       exit 0, verdict SIGNOFF OPEN through pending rows
-``make all``                               6.0 s        seven SKY130 cells, GDS and SPICE
-``make test``                              12.1 s       83 tests, 4.5 s inside pytest
-``signoff run signoff/mos_sky130.toml``    8.1 s        DRC, LVS and pex of seven cells, ``rc``
+``bash .ci/run``, whole                    31 s         exit 0, verdict SIGNOFF OPEN through pending rows
+``make all``                               7.7 s        eleven SKY130 cells, GDS and SPICE
+``make test``                              13.2 s       157 tests, 12.8 s inside pytest
+``signoff run signoff/mos_sky130.toml``    10.9 s       DRC, LVS and pex of eleven cells, ``rc``
 ========================================== ============ ===============================================
 
-The single ``mos_sky130`` run reports 7.4 s for DRC, 4.8 s for LVS and
-6.5 s for pex; the checks overlap, so their sum exceeds the wall time.
-Outside the workspace the run has no ``../shared/lock``, so its lock
-comparison is not applicable there; in the workspace ``signoff lock`` passed
-on the tree of the same commit.
+The single ``mos_sky130`` run reports 9 s for DRC, 8 s for LVS and 10 s for
+pex; the checks overlap, so their sum exceeds the wall time. The lock
+comparison of that run passed. The run on commit 15a7d0a, 2026-12-24, with
+seven cells and 83 tests, took 26.2 s whole.
 
 3 Not in CI
 ===========
 
 ``make attempts`` (the ``od8`` and ``od16`` attempts of the Multi-finger nMOS
 primitive, section 6) runs outside CI and fails its DRC by design; it was
-not timed. The Rg and RF benches and the amplifier are not built, so the
-budget of the architecture for them is not yet measured.
+not timed. ``make split WF=3 NF=20`` took 13 s on commit a31d34d, 2026-12-25,
+on the whole machine. The Rg and RF benches and the amplifier are not built,
+so the budget of the architecture for them is not yet measured.
+
+4 Drawing time against finger count
+===================================
+
+``benches/sky130/draw_scaling.py`` draws rows of 2 µm fingers, each in a
+process of its own, and prints the time spent in ``draw()``. Both trees were
+timed in one run on 2026-12-25, one after the other on one pinned core, with
+the benchmark of commit a31d34d and the primitive of each commit on
+PYTHONPATH. The results are given in the following table.
+
+============ ============= ============= ============= ==================
+Commit       nf = 512      nf = 2048     nf = 8192     8192 / 2048
+============ ============= ============= ============= ==================
+a5b49c6      0.41 s        2.98 s        42.66 s       14.32
+a31d34d      0.11 s        0.49 s        1.90 s        3.91
+============ ============= ============= ============= ==================
+
+A ratio near 16 is the square of the finger ratio, and one near 4 is linear.
+Before the change every source and drain strip asked the shape container for
+its licon cuts, and the container sorted its tree again after each strip's
+inserts. The cut arrays now return their own extent. Single timings of the
+older tree ranged from 37.9 s to 73.2 s at 8192 fingers on the same day,
+while the machine ran other jobs; the ratio stayed between 14 and 17.

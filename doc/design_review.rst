@@ -174,3 +174,52 @@ written into the reason of the part's pending row. C5 was run in ngspice.
      - ``benches/sky130/gap_weight.cir``: 75.95 Ω one end, 10.85 Ω both ends, equal to
        86.8 Ω × 14/16 and × 2/16 (ngspice 45, commit 15a7d0a, 2026-12-24). Estimate and its test: not built
        yet (``brief:mos:rg_estimate``)
+
+3 Cases from trying the primitive as a new user
+===============================================
+
+The primitive was tried as a new user would on commit a5b49c6. The four
+cases found are listed in the following table. Each was written as a test
+before it was mended, and all four are mended on commit a31d34d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - ``nf = 1`` refused at every width ("no mcon cut of 170 nm fits in 150 x 170 nm"),
+       so the single fingers of finding R13 cannot be drawn
+     - high
+     - the gate bar of a single finger is widened to hold an mcon with the m1.5 end
+       enclosure (0.29 µm)
+     - ``test_one_finger_draws_at_least_width`` (0.42 µm, one and both ends, 0 to 2
+       dummies); ``w042n1``, ``w042n1_both``, ``w2n1`` and ``w2n1_both`` through DRC, LVS
+       and pex in the ``mos_sky130`` run in CI (commit a31d34d, 2026-12-25)
+   * - U2
+     - ``wf = 1e9`` ends in klayout's "Value out of range" TypeError
+     - medium
+     - the cell's extent is counted before drawing and refused past 2 147 483 647 nm
+       with a ``LayoutError`` that names the limit
+     - ``test_database_limit_just_inside``, ``test_database_limit_just_past``,
+       ``test_database_limit_refused_before_drawing``; ``test_extent_bounds_drawn_cell``
+       holds nine drawn forms inside the counted extent
+   * - U3
+     - drawing time grows with ``nf²`` (a shape query per strip re-sorted the licon
+       tree), 42.66 s for 8192 fingers on commit a5b49c6 (CI budget, section 4)
+     - medium
+     - cut extents are returned by the cut arrays; no shape query while drawing
+     - benchmark ``benches/sky130/draw_scaling.py``: ratio of 8192 to 2048 fingers 14.32
+       before, 3.91 after (CI budget, section 4); no timed test
+   * - U4
+     - a split of one's own needs Python; the build command builds sweep cells only
+     - medium
+     - ``--wf --nf --l --islands --gate-ends --dummies --no-ring --name`` on the build
+       command, and ``make split`` through DRC, LVS and extraction outside CI
+     - ``test_build_split.py`` (views, geometry, options, 14 refusals, the scratch
+       configuration through ``signoff validate``); ``make split WF=3 NF=20`` on commit
+       a31d34d, 2026-12-25 (Multi-finger nMOS primitive, section 7)

@@ -53,6 +53,14 @@ finger (0.4 µm, 0.25 µm and 0.125 µm islands against difftap.2), three island
 of 2 µm (0.667 µm, off the 5 nm grid), ``nf = 0``, a garbled parameter and the
 kit ``nokit``.
 
+The layout database holds 32-bit coordinates at 1 nm, so no shape may lie
+more than 2 147 483 647 nm from the cell's origin. The row's length and
+height are counted from the parameters before drawing, 2.5 µm are added on
+every side for the busses, gate bars, strap, ring and implants, and a cell
+that would reach past that limit is refused with both numbers in the message
+(``wf = 1e9`` is one such case). A test holds every drawn cell of a set of
+option forms inside that counted extent.
+
 3 Ports
 =======
 
@@ -99,28 +107,37 @@ ratio                 32.000 (test bound 32 ± 1 %)
 =======
 
 The SKY130 sweep keeps 64 µm of active gate width at L = 0.15 µm, with two
-dummies a side and a guard ring; two 4-finger cells check the option forms.
-The following table gives each cell, with area and wiring capacitance from
-the signoff run of ``signoff/mos_sky130.toml`` on commit 15a7d0a, 2026-12-24
-(``parasitics = "rc"``). DRC, LVS and pex passed for all seven cells in that
+dummies a side and a guard ring. Two 4-finger cells check the option forms,
+and four single fingers of the least legal width and of 2 µm, with one and
+both gate ends, serve the gate resistance comparison. The following table
+gives each cell, with area and wiring capacitance from the signoff run of
+``signoff/mos_sky130.toml`` in CI on commit a31d34d, 2026-12-25
+(``parasitics = "rc"``). DRC, LVS and pex passed for all eleven cells in that
 run; antenna rules were not run, and density rules run only on cells marked
-for density.
+for density. The first seven cells read the same figures as in the run on
+commit 15a7d0a, 2026-12-24.
 
-============== ====== ===== ======== ========== =========== ========= ======= ===== ===== =====
-Cell           WF µm  NF    Islands  Island µm  Area µm²    Wiring fF Devices DRC   LVS   pex
-============== ====== ===== ======== ========== =========== ========= ======= ===== ===== =====
-``w2n32``      2      32    1        2          112.233     32.80     32      pass  pass  pass
-``w1n64``      1      64    1        1          166.848     42.92     64      pass  pass  pass
-``w05n128``    0.5    128   1        0.5        282.289     55.99     128     pass  pass  pass
-``od2``        2      32    2        1          117.066     36.12     64      pass  pass  pass
-``od4``        2      32    4        0.5        126.732     41.21     128     pass  pass  pass
-``w2n4_both``  2      4     1        2          38.717      6.98      4       pass  pass  pass
-``w2n4_strip`` 2      4     1        2          22.620      5.33      4       pass  pass  pass
-============== ====== ===== ======== ========== =========== ========= ======= ===== ===== =====
+================ ====== ==== ======== ========== ========= ========== ======== ===== ===== =====
+Cell             WF µm  NF   Islands  Island µm  Area µm²  Wiring fF  Devices  DRC   LVS   pex
+================ ====== ==== ======== ========== ========= ========== ======== ===== ===== =====
+``w2n32``        2      32   1        2          112.233   32.80      32       pass  pass  pass
+``w1n64``        1      64   1        1          166.848   42.92      64       pass  pass  pass
+``w05n128``      0.5    128  1        0.5        282.289   55.99      128      pass  pass  pass
+``od2``          2      32   2        1          117.066   36.12      64       pass  pass  pass
+``od4``          2      32   4        0.5        126.732   41.21      128      pass  pass  pass
+``w2n4_both``    2      4    1        2          38.717    6.98       4        pass  pass  pass
+``w2n4_strip``   2      4    1        2          22.620    5.33       4        pass  pass  pass
+``w042n1``       0.42   1    1        0.42       24.107    1.94       1        pass  pass  pass
+``w042n1_both``  0.42   1    1        0.42       25.584    2.63       1        pass  pass  pass
+``w2n1``         2      1    1        2          32.228    3.39       1        pass  pass  pass
+``w2n1_both``    2      1    1        2          34.203    4.37       1        pass  pass  pass
+================ ====== ==== ======== ========== ========= ========== ======== ===== ===== =====
 
-``w2n4_both`` has ``gate_ends = "both"``; ``w2n4_strip`` has
-``guard_ring = False``. The device count is the count of finger islands, the
-``m`` of the netlist line. The spec rows (Rg and fT error) and the ordering
+``w2n4_both`` and the ``_both`` single fingers have ``gate_ends = "both"``;
+``w2n4_strip`` has ``guard_ring = False``. A single finger's gate bar is
+widened to 0.29 µm, the least that holds an mcon with the metal 1 end
+enclosure of m1.5 on both sides. The device count is the count of finger
+islands, the ``m`` of the netlist line. The spec rows (Rg and fT error) and the ordering
 goals of this run stay open until the Rg and RF benches are written; the
 pending list names each.
 
@@ -158,3 +175,37 @@ VGS = VDS = 1.0 V, tt corner. The SKY130 model library has no bin below
 kit's KLayout deck holds no rule on transistor width; only Magic's
 diff/tap.2 catches a narrowed gate. Both cells stay as unmet rows on the
 pending list, which cites this section.
+
+7 Build command
+===============
+
+``python3 -m shrubcell.build`` builds the sweep cells of a kit, or those named
+on its command line, into ``build/KIT/gds`` and ``build/KIT/spice`` and prints
+their table. A name that is not a sweep cell is refused. Given ``--wf`` and
+``--nf``, it builds one split of the user's own instead, with the options in
+the following table, which pass to the primitive unchanged, so a split is
+refused exactly as the primitive refuses it.
+
+================= ================================= =========================
+Option            Parameter                         Default
+================= ================================= =========================
+``--wf``          ``wf``, µm                        (needed)
+``--nf``          ``nf``                            (needed)
+``--l``           ``l``, µm                         the kit's least length
+``--islands``     ``islands``                       1
+``--gate-ends``   ``gate_ends``                     ``one``
+``--dummies``     ``dummies``                       2
+``--no-ring``     ``guard_ring = False``            ring
+``--name``        cell and subcircuit name          from the parameters
+================= ================================= =========================
+
+The default name holds the width and finger count and a suffix for each
+option that differs from its default (``w0p5n8``, ``w2n1_od4_both``). A split
+goes to ``build/KIT/split`` with a scratch configuration, ``NAME.toml``, that
+includes the locked sweep limits. ``make split WF=3 NF=20`` builds it and runs
+``signoff run`` on that configuration with ``--only drc,lvs,pex``, then
+``signoff extract``, which writes ``build/extracted/NAME.spice``. Its verdict
+is ``SIGNOFF PARTIAL``, because the specification rows are not run, so a split
+is never signed off. A split may not take a sweep cell's name, because both
+would be extracted to the same file. ``make split`` is run outside CI; the
+build command's splits and refusals are tested in ``test_build_split.py``.

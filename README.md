@@ -17,7 +17,42 @@ make test   # pytest
 `make all` builds every kit that has cells so far (SKY130 only at present). `.ci/run` is what CI
 runs; it passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`).
 
-## 2 Tools
+## 2 Own splits
+
+A device split of one's own is built, checked and extracted with one command, outside CI. `WF`
+and `NF` are needed; `L`, `ISLANDS`, `GATE_ENDS`, `DUMMIES`, `RING=no` and `NAME` are optional and
+take the primitive's defaults. The same build is `python3 -m shrubcell.build --wf 3 --nf 20`, with
+`--l --islands --gate-ends --dummies --no-ring --name`, and refuses what the primitive refuses.
+
+```sh
+make split WF=3 NF=20
+```
+
+The split's GDS and SPICE go to `build/sky130/split/`, beside a scratch sign-off configuration
+that includes the locked sweep limits. The run checks DRC, LVS and extraction only, so its
+verdict is `SIGNOFF PARTIAL`, and a split is never signed off. The extracted netlist,
+`build/extracted/NAME.spice`, is the one to simulate. The output below is from commit a31d34d
+on 2026-12-25 and took 13 s.
+
+```text
+cell            WF um   L um    NF  islands  island um   area um2  devices
+--------------------------------------------------------------------------
+w3n20               3   0.15    20        1          3       92.6       20
+configuration build/sky130/split/w3n20.toml
+signoff 1.6c: split_w3n20 (analog, sky130); logs in build/signoff/split_w3n20
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 4 s
+        note: density rules run only on cells with density = true
+        note: antenna rules are not run
+figures: w3n20.area_um2=92.62
+SIGNOFF PARTIAL split_w3n20 (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
+wrote build/extracted/w3n20.spice
+```
+
+A split may not take the name of a sweep cell, because both would be extracted to the same file.
+
+## 3 Tools
 
 The Python packages (klayout, numpy, scipy, spicelib, pytest) come from PyPI through `make`. The
 tools in the following table cannot be installed by the project and must be on the machine.
@@ -34,7 +69,7 @@ tools in the following table cannot be installed by the project and must be on t
 `signoff run signoff/NAME.toml` judges one design. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints last.
 
-## 3 Layout
+## 4 Layout
 
 The library is laid out as shown below.
 
@@ -43,15 +78,15 @@ The library is laid out as shown below.
 | `shrubcell/kits/`       | kit tables: layers read from the kit's layer file, rule distances with their rule names |
 | `shrubcell/draw/`       | rectangles, cut arrays and labels |
 | `shrubcell/primitives/` | `mos.py`, the multi-finger, multi-island MOS |
-| `shrubcell/build.py`    | the sweep cells and their table |
-| `benches/sky130/`       | `od8`/`od16` attempts (`make attempts`, outside CI) and the island-gap weight bench |
+| `shrubcell/build.py`    | the sweep cells and their table, and own splits |
+| `benches/sky130/`       | `od8`/`od16` attempts (`make attempts`, outside CI), the island-gap weight bench and the drawing-time benchmark |
 | `signoff/`              | one configuration per design, the locked limits and `pending` |
 | `tests/`                | pytest |
 | `doc/`                  | datasheets and the design review |
 
 Generated layouts and netlists go to `build/`, which git ignores.
 
-## 4 Documents
+## 5 Documents
 
 The documents under `doc/` are listed below.
 
