@@ -11,8 +11,9 @@ CI budget
 
 Each step was run once in a fresh clone of commit a31d34d on 2026-12-25,
 with a copy of the locked folder beside it, pinned to two cores with
-``taskset -c 0,1`` and with an empty HOME. The Python packages were already
-installed, so the pip steps only checked them. Wall time is from ``date``
+``taskset -c 0,1`` and with an empty HOME. The Python dependencies were
+already installed, so pip only checked them, and ``make all`` installed the
+package itself in editable form. Wall time is from ``date``
 before and after the command. These are benchmarks: no test checks a time,
 and CI is bounded only by its 60-minute limit on 2 cores (design review,
 finding R11).
@@ -43,8 +44,8 @@ seven cells and 83 tests, took 26.2 s whole.
 
 ``make attempts`` (the ``od8`` and ``od16`` attempts of the Multi-finger nMOS
 primitive, section 6) runs outside CI and fails its DRC by design; it was
-not timed. ``make split WF=3 NF=20`` took 13 s on commit a31d34d, 2026-12-25,
-on the whole machine. The Rg and RF benches and the amplifier are not built,
+not timed. ``make split WF=3 NF=20`` took 6.0 s on commit a31d34d, 2026-12-25,
+on the whole machine, with the package already installed. The Rg and RF benches and the amplifier are not built,
 so the budget of the architecture for them is not yet measured.
 
 4 Drawing time against finger count

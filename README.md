@@ -32,7 +32,7 @@ The split's GDS and SPICE go to `build/sky130/split/`, beside a scratch sign-off
 that includes the locked sweep limits. The run checks DRC, LVS and extraction only, so its
 verdict is `SIGNOFF PARTIAL`, and a split is never signed off. The extracted netlist,
 `build/extracted/NAME.spice`, is the one to simulate. The output below is from commit a31d34d
-on 2026-12-25 and took 13 s.
+on 2026-12-25, where the run took 6.0 s with the package already installed.
 
 ```text
 cell            WF um   L um    NF  islands  island um   area um2  devices
