@@ -44,9 +44,10 @@ seven cells and 83 tests, took 26.2 s whole.
 
 ``make attempts`` (the ``od8`` and ``od16`` attempts of the Multi-finger nMOS
 primitive, section 6) runs outside CI and fails its DRC by design; it was
-not timed. ``make split WF=3 NF=20`` took 6.0 s on commit a31d34d, 2026-12-25,
-on the whole machine, with the package already installed. The Rg and RF benches and the amplifier are not built,
-so the budget of the architecture for them is not yet measured.
+not timed. ``make split WF=3 NF=20`` took 6.0 s on commit a31d34d,
+2026-12-25, on the whole machine, with the package already installed. The Rg
+and RF benches and the amplifier are not built, so the budget of the
+architecture for them is not yet measured.
 
 4 Drawing time against finger count
 ===================================

@@ -214,7 +214,8 @@ before it was mended, and all four are mended on commit a31d34d.
      - medium
      - cut extents are returned by the cut arrays; no shape query while drawing
      - benchmark ``benches/sky130/draw_scaling.py``: ratio of 8192 to 2048 fingers 14.32
-       before, 3.91 after (CI budget, section 4); no timed test
+       on commit a5b49c6 and 3.91 on commit a31d34d, one run on 2026-12-25 (CI budget,
+       section 4); no timed test
    * - U4
      - a split of one's own needs Python; the build command builds sweep cells only
      - medium

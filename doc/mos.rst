@@ -137,9 +137,9 @@ Cell             WF µm  NF   Islands  Island µm  Area µm²  Wiring fF  Device
 ``w2n4_strip`` has ``guard_ring = False``. A single finger's gate bar is
 widened to 0.29 µm, the least that holds an mcon with the metal 1 end
 enclosure of m1.5 on both sides. The device count is the count of finger
-islands, the ``m`` of the netlist line. The spec rows (Rg and fT error) and the ordering
-goals of this run stay open until the Rg and RF benches are written; the
-pending list names each.
+islands, the ``m`` of the netlist line. The spec rows (Rg and fT error) and
+the ordering goals of this run stay open until the Rg and RF benches are
+written; the pending list names each.
 
 6 Cells that cannot be drawn
 ============================

@@ -84,21 +84,15 @@ def test_kit_without_layer_file(monkeypatch, tmp_path):
         mos()
 
 
-def test_garbled_layer_file(monkeypatch, tmp_path):
+# garbled, and readable without the poly layer
+@pytest.mark.parametrize("name, says", [("garbled", "no layer names"),
+                                        ("diff.drawing - 65/20", "names no layer .*poly.drawing")])
+def test_bad_layer_file(monkeypatch, tmp_path, name, says):
     lyp = tmp_path / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     lyp.parent.mkdir(parents=True)
-    lyp.write_text("<layer-properties><name>garbled</name></layer-properties>\n")
+    lyp.write_text(f"<layer-properties><name>{name}</name></layer-properties>\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(KitError, match="no layer names"):
-        mos()
-
-
-def test_layer_file_without_poly(monkeypatch, tmp_path):
-    lyp = tmp_path / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-    lyp.parent.mkdir(parents=True)
-    lyp.write_text("<layer-properties><name>diff.drawing - 65/20</name></layer-properties>\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(KitError, match="names no layer .*poly.drawing"):
+    with pytest.raises(KitError, match=says):
         mos()
 
 
