@@ -59,12 +59,24 @@ CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 def table(rows):
     head = (f"{'cell':<14}{'WF um':>7}{'L um':>7}{'NF':>6}{'islands':>9}{'island um':>11}"
-            f"{'area um2':>11}{'devices':>9}")
+            f"{'area um2':>11}{'devices':>9}{'Rg est ohm':>12}{'Rg layout ohm':>15}")
     lines = [head, "-" * len(head)]
     for r in rows:
         lines.append(f"{r['cell']:<14}{r['wf_um']:>7g}{r['l_um']:>7g}{r['nf']:>6}{r['islands']:>9}"
-                     f"{r['island_um']:>11g}{r['area_um2']:>11.1f}{r['devices']:>9}")
+                     f"{r['island_um']:>11g}{r['area_um2']:>11.1f}{r['devices']:>9}"
+                     f"{r['rg_est_ohm']:>12.2f}{r['rg_layout_ohm']:>15.2f}")
+    lines.append(f"Rg from {rows[0]['rg_source']}" if rows else "")
     return "\n".join(lines)
+
+
+def write_figures(row, path):
+    """The drawn figures beside the GDS and SPICE, as name = value."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {row['cell']}: figures of the drawn cell, written by shrubcell.build",
+             f"# Rg from {row['rg_source']}"]
+    lines += [f"{key} = {value:.6g}" for key, value in row.items()
+              if key not in ("cell", "rg_source")]
+    path.write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -120,9 +132,11 @@ def split(args):
     folder = pathlib.Path(args.out) / args.kit / "split"
     device.draw()
     device.write(folder / "gds" / f"{name}.gds", folder / "spice" / f"{name}.spice")
+    row = device.summary()
+    write_figures(row, folder / "figures" / f"{name}.txt")
     config = folder / f"{name}.toml"
     config.write_text(SPLIT_CONFIG.format(name=name, kit=args.kit, folder=folder.as_posix()))
-    return device.summary(), config
+    return row, config
 
 
 # ----------------------------------------------------------------------------
@@ -174,6 +188,7 @@ def main(argv=None):
             device.draw()
             device.write(out / "gds" / f"{device.name}.gds", out / "spice" / f"{device.name}.spice")
             rows.append(device.summary())
+            write_figures(rows[-1], out / "figures" / f"{device.name}.txt")
     except (KitError, LayoutError) as error:
         print(f"shrubcell.build: {error}", file=sys.stderr)
         return 1

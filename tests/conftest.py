@@ -26,3 +26,33 @@ def built(tmp_path_factory):
                            "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return out / "sky130"
+
+
+@pytest.fixture(scope="session")
+def extract(tmp_path_factory):
+    """Extracts drawn devices with `signoff extract` in a scratch project root,
+    with parasitics "rc" as the sweep's configuration has them."""
+    root = tmp_path_factory.mktemp("extract")
+    (root / "signoff").mkdir()
+    limits = "signoff/mos_sky130.limits.toml"
+    (root / limits).write_text((ROOT / limits).read_text())
+    count = [0]
+
+    def run(*devices):
+        count[0] += 1
+        names = [device.name for device in devices]
+        for device in devices:
+            device.write(root / "cells" / f"{device.name}.gds",
+                         root / "cells" / f"{device.name}.spice")
+        config = root / f"extract{count[0]}.toml"
+        config.write_text(
+            f'include = "{limits}"\nname = "extract{count[0]}"\n[library]\n'
+            f"cells = {names!r}\n".replace("'", '"') +
+            'layout = "cells/{cell}.gds"\nschematic = "cells/{cell}.spice"\n'
+            'parasitics = "rc"\n')
+        done = subprocess.run(["signoff", "extract", config.name, *names], cwd=root,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        return {name: root / "build" / "extracted" / f"{name}.spice" for name in names}
+
+    return run

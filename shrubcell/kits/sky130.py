@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import re
 
 from shrubcell import KitError
 from shrubcell.kits import pdk_root, read_lyp
@@ -98,3 +99,68 @@ def load():
     layers = {key: table[name] for key, name in LAYERS.items()}
     return Kit(name="sky130", source=str(lyp), layers=layers, rules=dict(RULES),
                nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8")
+
+
+# ----------------------------------------------------------------------------
+# Sheet and contact resistance from Magic's extract section
+# ----------------------------------------------------------------------------
+
+# Magic variant read for each corner resistance; values are in milliohm
+VARIANT = {"typ": "", "high": "hrhc", "low": "lrlc"}
+
+RESIST = {            # per square, by the layer list that Magic names
+    "poly": "(allpolynonres)/active",
+    "li":   "(allli)/locali",
+    "met1": "(allm1)/metal1",
+    "met2": "(allm2)/metal2",
+}
+CONTACT = {           # per cut
+    "licon_poly": "pc,xpc",
+    "mcon":       "mcon",
+    "via":        "m2c",
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistance:
+    sheet: dict        # ohm per square
+    cut: dict          # ohm per contact or via
+    source: str
+
+
+def resistances(res="typ"):
+    """Sheet and cut resistances of one corner, read from the kit's Magic tech file."""
+    if res not in VARIANT:
+        raise KitError(f"res = {res!r} must be one of {', '.join(VARIANT)}")
+    tech = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    if not tech.is_file():
+        raise KitError(f"Magic tech file {tech} is missing")
+    variant = VARIANT[res]
+    section, active = False, False
+    found = {}
+    for line in tech.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if not section:
+            section = words == ["extract"]
+            continue
+        if words == ["end"]:
+            break
+        if words[0] == "variants":
+            names = re.findall(r"\(([^)]*)\)|(\*)", " ".join(words[1:]))
+            active = any(star or name == variant for name, star in names)
+            continue
+        if active and words[0] in ("resist", "contact") and len(words) >= 3:
+            found.setdefault((words[0], words[1]), words[2])
+    sheet, cut = {}, {}
+    for table, kind, keys in ((sheet, "resist", RESIST), (cut, "contact", CONTACT)):
+        for key, layers in keys.items():
+            text = found.get((kind, layers))
+            if text is None:
+                raise KitError(f"{tech} gives no '{kind} {layers}' for variant ({variant})")
+            try:
+                table[key] = float(text) / 1000.0
+            except ValueError as error:
+                raise KitError(f"{tech}: '{kind} {layers} {text}' is not a number") from error
+    return Resistance(sheet, cut, f"{tech}, extract section, variant ({variant})")

@@ -281,9 +281,13 @@ class MultiFinger:
 
         # gate strap at both ends
         gate_y = (top + BAR_LOW + 20, top + BAR_HIGH - 20)
+        self.gate_bars = [b[1:] for b in bars if b[0] == "active"]
+        self.gate_fingers = [(g["x0"], g["x1"]) for g in active]
+        self.gate_strap = None
         if both:
             edge = min(s["m"][0] for s in strips) - 160
             cx0 = edge - 300
+            self.gate_strap = (cx0, edge)
             c.box("met1", cx0, -BAR_HIGH + 20, edge, top + BAR_HIGH - 20)
             c.box("met1", cx0, gate_y[0], ax0, gate_y[1])
             c.box("met1", cx0, -BAR_HIGH + 20, ax0, -BAR_LOW - 20)
@@ -300,6 +304,7 @@ class MultiFinger:
                 c.box("met2", s["m"][0], min(y0, s["y"][0]), s["m"][1], max(y1, s["y"][1]))
             c.label("met2_label", net, (bx0 + bx1) // 2, (y0 + y1) // 2)
         c.label("met1_label", "G", (ax0 + ax1) // 2, sum(gate_y) // 2)
+        self.gate_label = ((ax0 + ax1) // 2, sum(gate_y) // 2)
 
         # implant
         imp = k.rule("implant_enc")
@@ -366,12 +371,16 @@ class MultiFinger:
         return self.nf * self.islands
 
     def summary(self):
+        from shrubcell import rg
         c = self.canvas or self.draw()
         x0, y0, x1, y1 = c.bbox()
+        estimate = rg.estimate(self)
         return {"cell": self.name, "wf_um": self.wf, "l_um": self.l, "nf": self.nf,
                 "islands": self.islands,
                 "island_um": self.island_nm / 1000,
-                "area_um2": (x1 - x0) * (y1 - y0) / 1e6, "devices": self.devices}
+                "area_um2": (x1 - x0) * (y1 - y0) / 1e6, "devices": self.devices,
+                "rg_est_ohm": estimate.est_ohm, "rg_layout_ohm": estimate.layout_ohm,
+                "rg_source": estimate.source}
 
     def write(self, gds, spice):
         """Both views to temporary names first, then renamed: a failed build leaves no half cell."""

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# rg_bench.py      Extracted gate resistance against the estimate
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+from shrubcell import KitError, LayoutError, rg
+from shrubcell.study import StudyError, netlist, network
+
+
+def measure(cell, path, res="typ", kit="sky130"):
+    """Figures of one cell from its rc-extracted netlist."""
+    extracted = netlist.read(path, cell)
+    ext = network.port_resistance(extracted, "G")
+    rs = network.port_resistance(extracted, "S")
+    # Magic extracts with its nominal values at every corner
+    estimate = rg.for_cell(cell, kit=kit, res=res, extracted_res="typ")
+    return {
+        "rg_ext_ohm":    ext,
+        "rg_est_ohm":    estimate.est_ohm,
+        "rg_layout_ohm": estimate.layout_ohm,
+        "rg_error_pct":  100.0 * abs(estimate.est_ohm - ext) / ext,
+        "rg_access_ohm": estimate.access_ohm,
+        "rs_ext_ohm":    rs,
+    }
+
+
+def _environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise StudyError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m shrubcell.study.rg_bench")
+    parser.add_argument("cell")
+    parser.add_argument("--kit", default="sky130")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.cell, _environment("SIGNOFF_NETLIST"),
+                          res=_environment("SIGNOFF_RES"), kit=args.kit)
+    except (StudyError, KitError, LayoutError) as error:
+        print(f"rg_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
