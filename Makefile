@@ -12,9 +12,13 @@ SPLIT_ARGS = --wf $(WF) --nf $(NF) $(if $(L),--l $(L)) $(if $(ISLANDS),--islands
              $(if $(GATE_ENDS),--gate-ends $(GATE_ENDS)) $(if $(DUMMIES),--dummies $(DUMMIES)) \
              $(if $(filter no,$(RING)),--no-ring) $(if $(NAME),--name $(NAME))
 
-.PHONY: sweep all install test split attempts clean
+.PHONY: study sweep all install test split attempts plots clean
 
-# default: sweep of the default kit
+# default: the study on the default kit, whole sign-off run, then its table
+study: sweep
+	signoff run signoff/mos_$(KIT).toml
+	$(PYTHON) -m shrubcell.study.report --run $(BUILD)/signoff/mos_$(KIT)
+
 sweep: install
 	$(PYTHON) -m shrubcell.build --kit $(KIT) --out $(BUILD)
 
@@ -56,6 +60,13 @@ attempts: install
 	$(PYTHON) benches/sky130/od_models.py
 	$(PYTHON) benches/sky130/od_attempts.py
 	signoff run $(BUILD)/attempts/attempts.toml --only drc,lvs
+
+# study figures and plots for the datasheet, from a committed tree after make study
+plots:
+	$(if $(DATE),,$(error make plots needs DATE, the date of the signoff run))
+	$(PYTHON) -m shrubcell.study.report --run $(BUILD)/signoff/mos_$(KIT) \
+	    --csv doc/study/figures_$(KIT).csv --date $(DATE)
+	$(PYTHON) doc/study/plots.py doc/study/figures_$(KIT).csv
 
 clean:
 	rm -rf $(BUILD)

@@ -322,3 +322,35 @@ def test_bench_prints_figures(w2n32_od4, extract, monkeypatch, capsys):
     assert float(printed["rg_ext_ohm"]) == pytest.approx(w2n32_od4["w2n32"], rel=1e-4)
     assert float(printed["rg_error_pct"]) < 20
     assert float(printed["rg_layout_ohm"]) > rg.estimate(SWEEP["w2n32"]).layout_ohm
+
+
+# ----------------------------------------------------------------------------
+# Splits beyond the sweep: long gates and short bars
+# ----------------------------------------------------------------------------
+
+SPLITS = {
+    "g_w1n6_l05":  (1, 6, 0.5),
+    "g_w1n2_l1":   (1, 2, 1.0),
+    "g_w2n8":      (2, 8, 0.15),
+    "g_w2n2_l05":  (2, 2, 0.5),
+}
+
+
+@pytest.fixture(scope="module")
+def splits(extract):
+    devices = [MultiFinger("sky130", "n", wf, nf, l, name=name)
+               for name, (wf, nf, l) in SPLITS.items()]
+    paths = extract(*devices)
+    return {d.name: (d, network.port_resistance(netlist.read(paths[d.name], d.name), "G"))
+            for d in devices}
+
+
+@pytest.mark.parametrize("name", [
+    "g_w1n6_l05", "g_w1n2_l1", "g_w2n8",
+    pytest.param("g_w2n2_l05", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: two 0.5 um gates under one 1.28 um bar read 5.4 % low; Magic "
+        "adds a licon-to-edge drop that the lateral bar model leaves out"))),
+])
+def test_split_within_5pct(splits, name):
+    device, extracted = splits[name]
+    assert rg.estimate(device).est_ohm == pytest.approx(extracted, rel=0.05)
