@@ -43,7 +43,10 @@ table with their fix and the test or run that holds each in this project.
      - shorted gates hide the island-gap poly
      - high
      - equal currents into every gate terminal
-     - not built yet (``brief:mos:rg_estimate``, ``mos_sky130:spec:rg_error_*``)
+     - ``test_ladder_one_end``, ``test_ladder_both_ends``, ``test_lumped_channel_ladder``
+       (hand ladders within 1 %); ``test_extracted_against_hand_value`` (extracted ``w2n32``
+       and ``od4`` within 5 % of the hand value of the lumped network);
+       ``test_extracted_od4_reads_the_gaps``; ``rg_<cell>`` benches in the ``mos_sky130`` run
    * - R5
      - ``od8``, ``od16`` islands below the kit's least gate width
      - high
@@ -90,13 +93,14 @@ table with their fix and the test or run that holds each in this project.
      - access-only Rg misses Magic's channel-centre extraction by 59 %
      - high
      - estimate models the extracted network
-     - not built yet (``brief:mos:rg_estimate``)
+     - ``test_r13_single_finger_within_5pct`` (1, 2, 4, 8 µm) and
+       ``test_r13_slope_is_half_finger`` (slope within 2 % of 160.7 Ω/µm)
    * - R14
      - extracted ``od2`` reads below ``w2n32``; reference goal never computable
      - high
      - goal on the layout value; reference cells held by rows
-     - goals open in the ``mos_sky130`` run until the Rg bench exists
-       (``mos_sky130:goals:*``)
+     - goals ``rg_order_wf``, ``rg_order_od`` and ``rg_order_od_extracted`` in the
+       ``mos_sky130`` run (Layout-dependence study, section 4)
    * - R15
      - CI signed off the copied limits files
      - high
@@ -106,7 +110,7 @@ table with their fix and the test or run that holds each in this project.
      - ``rg_od4 > rg_w2n32`` on extracted figures cannot hold
      - high
      - ordering on the layout value; extracted ``od4`` against a hand value
-     - not built yet (``brief:mos:rg_estimate``)
+     - ``test_layout_rises_with_islands`` (both orders), ``test_extracted_against_hand_value``
    * - R17
      - the project cannot mark a locked row out of reach
      - medium
@@ -172,8 +176,8 @@ written into the reason of the part's pending row. C5 was run in ngspice.
      - medium (no locked cell uses two ends)
      - weight ``((N/2 − j)/N)²`` with both ends
      - ``benches/sky130/gap_weight.cir``: 75.95 Ω one end, 10.85 Ω both ends, equal to
-       86.8 Ω × 14/16 and × 2/16 (ngspice 45, commit 15a7d0a, 2026-12-24). Estimate and its test: not built
-       yet (``brief:mos:rg_estimate``)
+       86.8 Ω × 14/16 and × 2/16 (ngspice 45, commit 15a7d0a, 2026-12-24);
+       ``test_gap_weight_one_end`` and ``test_gap_weight_both_ends`` on ``rg.distributed``
 
 3 Cases from trying the primitive as a new user
 ===============================================

@@ -1,0 +1,273 @@
+# ----------------------------------------------------------------------------
+# rf_bench.py      rf_<cell> bench: Y parameters, fT, fMAX and Rn
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+from spicelib import RawRead
+
+from shrubcell import KitError, LayoutError, rg, sim
+from shrubcell.study import StudyError, netlist, network, yparam
+
+KIT = "sky130"
+
+# Bias and sweeps
+VDS_V        = 1.0
+VGS_STEP_V   = 0.01
+GD0_SPAN_V   = 0.01
+GD0_STEP_V   = 0.005
+AC_START_HZ  = 10e6
+AC_STOP_HZ   = 1e12
+AC_PER_DEC   = 20
+NOISE_HZ     = 10e6
+
+# ngspice picks the bias by its own derivative, which may land one step off a
+# flat peak; gm there may fall short of the peak by this fraction at most
+PEAK_SHORTFALL = 1e-3
+
+# The SKY130 nfet_01v8 is a subcircuit around one BSIM4 instance of this name
+INNER = {"sky130_fd_pr__nfet_01v8": "msky130_fd_pr__nfet_01v8"}
+
+# The model has rgatemod = 0, trnqsmod = 0 and acnqsmod = 0 in every bin, so
+# it holds no intrinsic input resistance
+RI_OHM = 0.0
+
+ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD",
+               "SIGNOFF_TEMP", "SIGNOFF_RES")
+
+FIGURES = ("gm_ms", "cgg_ff", "cgd_ff", "gds_ms", "ft_eq1_ghz", "ft_sim_ghz", "ft_error_pct",
+           "fmax_ghz", "rn_ohm", "gamma", "gd0_ms", "vgs_v", "vgt_v", "id_ma",
+           "rg_layout_ohm", "rs_ohm", "vgs_at_vdd")
+
+# Hsense turns the drain port current into the voltage that .noise reads. The
+# last noise argument keeps every generator's own contribution, so that the
+# channel's thermal term is read apart from flicker and the extracted
+# resistors. The noise runs at one frequency only, which leaves its spectrum,
+# not the integrated noise, as the current plot for write. ngspice-45 has no
+# noise analysis with KLU, so the deck returns to Sparse for it.
+DECK = """\
+* rf_{cell}: gm peak, gd0, Y parameters and channel noise of the extracted {cell}
+.include "{header}"
+.include "{netlist}"
+.options klu
+Xdut {nodes} {cell}
+Vg g 0 dc 0 ac 1
+Vd d 0 dc {vds} ac 0
+Hsense sense 0 Vd 1
+.control
+dc Vg 0 {vdd} {vgs_step}
+write dc.raw v(g) i(vd)
+let gm = deriv(-i(vd))
+let top = gm ge vecmax(gm)
+let vbias = mean(top * v(g)) / mean(top)
+echo "vgs_bias_v = $&vbias"
+alter Vg dc = $&vbias
+op
+let vth = 0
+{vth_lines}
+let vth = vth / {count}
+echo "vth_v = $&vth"
+dc Vd {gd0_low} {gd0_high} {gd0_step}
+write gd0.raw v(d) i(vd)
+ac dec {per_dec} {ac_start} {ac_stop}
+write ac_gate.raw i(vg) i(vd)
+alter @Vg[acmag] = 0
+alter @Vd[acmag] = 1
+ac dec {per_dec} {ac_start} {ac_stop}
+write ac_drain.raw i(vg) i(vd)
+alter @Vg[acmag] = 1
+alter @Vd[acmag] = 0
+option sparse
+noise v(sense) Vg lin 1 {noise_hz} {noise_hz} 1
+write noise.raw {noise_vectors}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+class Raw:
+    """One raw file that ngspice wrote in the run folder."""
+
+    def __init__(self, folder, name):
+        self.path = pathlib.Path(folder) / name
+        if not self.path.is_file():
+            raise StudyError(f"ngspice wrote no {self.path}")
+        try:
+            self.data = RawRead(str(self.path), verbose=False)
+        except Exception as error:
+            raise StudyError(f"{self.path} cannot be read: {error}") from error
+
+    def wave(self, name):
+        try:
+            return self.data.get_trace(name).get_wave()
+        except (IndexError, KeyError) as error:
+            raise StudyError(f"{self.path} holds no trace {name}") from error
+
+
+def _instance(device):
+    if device.model not in INNER:
+        raise StudyError(f"device {device.name} is a {device.model}, which the bench "
+                         "cannot reach inside")
+    return f"m.xdut.{device.name.lower()}.{INNER[device.model]}"
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def bias_gm(vgs, id_a, vgs_bias):
+    """gm at the gate bias that ngspice chose by its own derivative, which must
+    be the peak of the same sweep within PEAK_SHORTFALL."""
+    vgs_peak, gm_peak = yparam.peak_gm(vgs, id_a)
+    gm_bias = float(np.interp(vgs_bias, *yparam.gm_curve(vgs, id_a)))
+    if gm_bias < (1 - PEAK_SHORTFALL) * gm_peak:
+        raise StudyError(f"ngspice biased the gate at {vgs_bias:g} V, where gm is "
+                         f"{gm_bias * 1e3:.4g} mS, but gm peaks at {gm_peak * 1e3:.4g} mS "
+                         f"at {vgs_peak:g} V")
+    return gm_bias
+
+
+def deck(cell, netlist_path, header_path, vdd, devices, ports):
+    """The one ngspice deck of the bench."""
+    wiring = {"D": "d", "G": "g", "S": "0", "B": "0"}
+    if sorted(ports) != sorted(wiring):
+        raise StudyError(f"{cell} has ports {' '.join(ports)}, not D G S B")
+    vth_lines = "\n".join(f"let vth = vth + @{_instance(d)}[vth]" for d in devices)
+    noise_vectors = " ".join(f"onoise.{_instance(d)}.id" for d in devices)
+    return DECK.format(cell=cell, header=pathlib.Path(header_path).resolve(),
+                       netlist=pathlib.Path(netlist_path).resolve(),
+                       nodes=" ".join(wiring[p] for p in ports), vds=VDS_V, vdd=vdd,
+                       vgs_step=VGS_STEP_V, vth_lines=vth_lines, count=len(devices),
+                       gd0_low=-GD0_SPAN_V, gd0_high=GD0_SPAN_V, gd0_step=GD0_STEP_V,
+                       per_dec=AC_PER_DEC, ac_start=AC_START_HZ, ac_stop=AC_STOP_HZ,
+                       noise_hz=NOISE_HZ, noise_vectors=noise_vectors)
+
+
+def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm):
+    """Runs the bench on one extracted cell and returns its figures."""
+    for name, path in (("netlist", netlist_path), ("header", header_path)):
+        if not pathlib.Path(path).is_file():
+            raise StudyError(f"the {name} file {path} is missing")
+    if not vdd > VDS_V:
+        raise StudyError(f"VDD = {vdd:g} V does not exceed the drain bias of {VDS_V:g} V")
+    extracted = netlist.read(netlist_path, cell)
+    devices = network.channel_devices(extracted)
+    folder = pathlib.Path(folder)
+
+    text = deck(cell, netlist_path, header_path, vdd, devices, extracted.ports)
+    printed = sim.run(text, folder, ["vgs_bias_v", "vth_v"])
+
+    # gm peak and VGS - VTH, VTH being the mean model vth of the channel devices
+    dc = Raw(folder, "dc.raw")
+    vgs, id_a = dc.wave("v(g)"), -dc.wave("i(vd)")
+    vgs_bias = printed["vgs_bias_v"]
+    gm_bias = bias_gm(vgs, id_a, vgs_bias)
+    id_bias = float(np.interp(vgs_bias, vgs, id_a))
+
+    # gd0 at VDS = 0
+    run = Raw(folder, "gd0.raw")
+    gd0 = yparam.slope_at(run.wave("v(d)"), -run.wave("i(vd)"), 0.0)
+
+    # Y parameters; ngspice counts a source's current from + through it,
+    # so the current into a device port is -i(V)
+    gate, drain = Raw(folder, "ac_gate.raw"), Raw(folder, "ac_drain.raw")
+    frequency = gate.wave("frequency").real
+    if not np.array_equal(frequency, drain.wave("frequency").real):
+        raise StudyError("the two AC runs have different frequencies")
+    y11, y21 = -gate.wave("i(vg)"), -gate.wave("i(vd)")
+    y12, y22 = -drain.wave("i(vg)"), -drain.wave("i(vd)")
+    small = yparam.small_signal(frequency, y11, y12, y21, y22)
+    ft_model = yparam.ft_eq1(small["gm"], small["cgg"], small["cgd"])
+    ft_sim = yparam.ft_unity(frequency, y11, y21)
+
+    # Channel thermal noise of the channel devices at the drain port; the
+    # flicker term and every extracted resistor are left out
+    noise = Raw(folder, "noise.raw")
+    if noise.data.get_raw_property().get("Plotname") != "Noise Spectral Density Curves":
+        raise StudyError(f"{noise.path} holds no noise spectrum")
+    s_id = 0.0
+    for device in devices:
+        density = noise.wave(f"onoise.{_instance(device)}.id")
+        if density.size != 1:
+            raise StudyError(f"noise.raw has {density.size} points, not one")
+        s_id += float(density.real[0]) ** 2
+    gamma = yparam.gamma(s_id, gd0, temp_c)
+
+    return {
+        "gm_ms":         small["gm"] * 1e3,
+        "cgg_ff":        small["cgg"] * 1e15,
+        "cgd_ff":        small["cgd"] * 1e15,
+        "gds_ms":        small["gds"] * 1e3,
+        "ft_eq1_ghz":    ft_model / 1e9,
+        "ft_sim_ghz":    ft_sim / 1e9,
+        "ft_error_pct":  yparam.ft_error_pct(ft_model, ft_sim),
+        "fmax_ghz":      yparam.fmax_eq2(ft_model, rg_ohm, small["gds"], small["cgd"],
+                                         rs_ohm, RI_OHM) / 1e9,
+        "rn_ohm":        yparam.rn_eq5(rg_ohm, gamma, gd0, small["gm"]),
+        "gamma":         gamma,
+        "gd0_ms":        gd0 * 1e3,
+        "vgs_v":         vgs_bias,
+        "vgt_v":         vgs_bias - printed["vth_v"],
+        "id_ma":         id_bias * 1e3,
+        "rg_layout_ohm": rg_ohm,
+        "rs_ohm":        rs_ohm,
+        "gm_dc_ms":      gm_bias * 1e3,
+        # 1 where gm still rises at the supply and the gate sits at VDD
+        "vgs_at_vdd":    float(vgs_bias > vdd - VGS_STEP_V / 2),
+    }
+
+
+def bench(cell, rg_ohm=None, environ=None):
+    """The bench as signoff runs it, from the SIGNOFF_* settings; `rg_ohm` stands
+    in for the layout gate resistance of a cell outside the sweep."""
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ENVIRONMENT if not environ.get(name)]
+    if missing:
+        raise StudyError(f"{', '.join(missing)} not set; signoff sets them for a command bench")
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+        temp_c = float(environ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise StudyError(f"SIGNOFF_VDD or SIGNOFF_TEMP is not a number: {error}") from error
+    if not (math.isfinite(vdd) and math.isfinite(temp_c)):
+        raise StudyError("SIGNOFF_VDD and SIGNOFF_TEMP must be finite")
+
+    path = environ["SIGNOFF_NETLIST"]
+    rs_ohm = network.port_resistance(netlist.read(path, cell), "S")
+    if rg_ohm is None:
+        rg_ohm = rg.for_cell(cell, kit=KIT, res=environ["SIGNOFF_RES"]).layout_ohm
+    folder = pathlib.Path(environ["SIGNOFF_DIR"]) / "rf"
+    return measure(cell, path, environ["SIGNOFF_HEADER"], folder, vdd, temp_c, rg_ohm, rs_ohm)
+
+
+def report(figures):
+    """The figures as signoff reads them, one 'name = value' a line."""
+    return "\n".join(f"{name} = {figures[name]:.6g}" for name in FIGURES)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m shrubcell.study.rf_bench",
+                                     description="rf_<cell> bench of the layout-dependence study")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        figures = bench(args.cell)
+    except (StudyError, sim.SimError, KitError, LayoutError, OSError) as error:
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        print(f"rf_{args.cell} at {corner}: {error}", file=sys.stderr)
+        return 1
+    print(report(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
