@@ -195,3 +195,43 @@ def test_missing_setting_fails_in_command(tmp_path):
     assert done.returncode == 1
     assert "SIGNOFF_NETLIST" in done.stderr
     assert done.stdout == ""
+
+
+NOISE_DECK = """\
+* {cell}: channel noise term by a second simulation on the drawn netlist
+.include "{header}"
+.include "{schematic}"
+Xdut d g 0 0 {cell}
+Vg g 0 dc {vgs} ac 1
+Vd d 0 dc 1.0
+Hsense sense 0 Vd 1
+.control
+op
+let id_bias = -i(vd)
+dc Vg {low} {high} 0.005
+let gm_check = (i(vd)[0] - i(vd)[2]) / ({high} - {low})
+print gm_check
+noise v(sense) Vg lin 1 100G 100G 1
+let sid_check = onoise_spectrum^2
+print sid_check
+.endc
+.end
+"""
+
+
+def test_channel_noise_term_by_second_simulation(case):
+    # gamma gd0 / gm^2 of equation (5) is the drain current noise referred to
+    # the gate over 4kT; the drawn netlist has no series resistance, and at
+    # 100 GHz flicker noise is below 1 % of it
+    netlist, head, folder, figures = case
+    vgs = figures["vgs_v"]
+    device = MultiFinger("sky130", "n", 2, 4, 0.15, name=CELL)
+    schematic = folder / f"{CELL}_drawn.spice"
+    schematic.write_text(device.spice())
+    deck = NOISE_DECK.format(cell=CELL, header=head, schematic=schematic, vgs=vgs,
+                             low=vgs - 0.005, high=vgs + 0.005)
+    got = sim.run(deck, folder / "noise_check", ["sid_check", "gm_check"])
+    four_kt = 4 * 1.380649e-23 * 300.15
+    hand = got["sid_check"] / (four_kt * got["gm_check"] ** 2)
+    bench = figures["gamma"] * figures["gd0_ms"] * 1e-3 / (figures["gm_ms"] * 1e-3) ** 2
+    assert bench == pytest.approx(hand, rel=0.1)
