@@ -228,3 +228,59 @@ before it was mended, and all four are mended on commit a31d34d.
      - ``test_build_split.py`` (views, geometry, options, 14 refusals, the scratch
        configuration through ``signoff validate``); ``make split WF=3 NF=20`` on commit
        a31d34d, 2026-12-25 (Multi-finger nMOS primitive, section 7)
+
+4 Cases of the gate resistance and RF benches
+=============================================
+
+The cases found while the estimate and the benches were written are listed
+in the following table. The figures of G1 come from ``signoff extract`` runs
+on 2026-12-25 against the first form of the estimate, which was never
+committed. The others come from the estimate of commit 497b0bc and from
+``signoff extract`` or the signoff run of that commit on the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - a drop from the licon row to every finger read 25 % high on two 1 µm gates and 17.7 %
+       on six 0.5 µm gates, because Magic takes a bar longer than it is tall as a lateral
+       conductor
+     - medium (the sweep cells read within 4 % before the fix)
+     - the drop is counted for a lone finger or a bar no longer than it is tall, and fingers
+       are fed from the licons above them
+     - ``test_split_within_5pct`` (six 0.5 µm, two 1 µm, eight 2 µm gates),
+       ``test_estimate_within_5pct_of_extraction``; every ``rg_error`` at most 2.33 %
+   * - G2
+     - two 0.5 µm gates under one 1.28 µm bar read 5.4 % low; Magic adds a drop there that
+       the lateral model leaves out
+     - low (no locked cell, inside the 20 % row)
+     - none yet; listed miss
+     - ``test_split_within_5pct[g_w2n2_l05]``, an expected failure
+   * - G3
+     - Magic's extraction is the same at every corner (equal MD5 sums at ``tt``, ``ss_hot``
+       and ``ff_cold``), so an estimate from the corner's tech-file variant would miss the
+       extracted value by 27 % to 31 % (``w2n32`` and ``w2n1`` at high and low resistance),
+       past the 20 % row
+     - high
+     - ``rg_est_ohm`` uses variant ``()``; ``rg_layout_ohm`` follows the corner
+     - ``test_layout_follows_corner_resistance``; ``rg_<cell>`` at three corners
+   * - G4
+     - gm still rises at the supply at ``ss_hot`` for ``w1n64``, ``od2`` and the 0.42 µm
+       fingers, so no peak lies inside the sweep
+     - low
+     - the gate is biased at VDD and ``vgs_at_vdd = 1`` is printed; a peak at 0 V fails
+     - ``test_peak_gm_at_vdd_is_taken``, ``test_peak_gm_at_zero_raises``
+   * - G5
+     - γ read at the device ports includes the source degeneration of the extracted netlist
+       (0.58 to 0.71)
+     - low
+     - equation (5) uses the port gm as well, so its channel term stands; γ is reported as
+       read
+     - ``test_channel_noise_term_by_second_simulation`` (351 Ω against 366 Ω on the drawn
+       netlist)

@@ -137,9 +137,9 @@ Cell             WF µm  NF   Islands  Island µm  Area µm²  Wiring fF  Device
 ``w2n4_strip`` has ``guard_ring = False``. A single finger's gate bar is
 widened to 0.29 µm, the least that holds an mcon with the metal 1 end
 enclosure of m1.5 on both sides. The device count is the count of finger
-islands, the ``m`` of the netlist line. The spec rows (Rg and fT error) and
-the ordering goals of this run stay open until the Rg and RF benches are
-written; the pending list names each.
+islands, the ``m`` of the netlist line. The gate resistance and RF rows of
+every cell and the ordering goals are reported in Layout-dependence study of
+multi-finger nMOS, SKY130, sections 2 to 5.
 
 6 Cells that cannot be drawn
 ============================
@@ -181,7 +181,11 @@ pending list, which cites this section.
 
 ``python3 -m shrubcell.build`` builds the sweep cells of a kit, or those named
 on its command line, into ``build/KIT/gds`` and ``build/KIT/spice`` and prints
-their table. A name that is not a sweep cell is refused. Given ``--wf`` and
+their table. Beside each cell it writes ``build/KIT/figures/NAME.txt``, which
+holds the table's figures as ``name = value`` with both gate resistance
+figures of ``shrubcell.rg`` (the lumped estimate and the distributed layout
+value, from the kit's Magic tech file). A name that is not a sweep cell is
+refused. Given ``--wf`` and
 ``--nf``, it builds one split of the user's own instead, with the options in
 the following table, which pass to the primitive unchanged, so a split is
 refused exactly as the primitive refuses it.

@@ -10,9 +10,12 @@ primitives on both kits.
 Two commands set up a new machine and check it.
 
 ```sh
-make        # installs the Python packages, builds every SKY130 cell, prints the sweep table
+make        # installs the Python packages, builds every SKY130 cell, signs off the sweep, prints the study table
 make test   # pytest
 ```
+
+`make sweep` only builds the cells and prints their table, with both gate resistance figures of
+each cell. They are also written beside the GDS and SPICE, in `build/sky130/figures/CELL.txt`.
 
 `make all` builds every kit that has cells so far (SKY130 only at present). `.ci/run` is what CI
 runs; it passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`).
@@ -31,13 +34,14 @@ make split WF=3 NF=20
 The split's GDS and SPICE go to `build/sky130/split/`, beside a scratch sign-off configuration
 that includes the locked sweep limits. The run checks DRC, LVS and extraction only, so its
 verdict is `SIGNOFF PARTIAL`, and a split is never signed off. The extracted netlist,
-`build/extracted/NAME.spice`, is the one to simulate. The output below is from commit a31d34d
-on 2026-12-25, where the run took 6.0 s with the package already installed.
+`build/extracted/NAME.spice`, is the one to simulate. The output below is from commit 497b0bc
+on 2026-12-25, where the run took 7.2 s with the package already installed.
 
 ```text
-cell            WF um   L um    NF  islands  island um   area um2  devices
---------------------------------------------------------------------------
-w3n20               3   0.15    20        1          3       92.6       20
+cell            WF um   L um    NF  islands  island um   area um2  devices  Rg est ohm  Rg layout ohm
+-----------------------------------------------------------------------------------------------------
+w3n20               3   0.15    20        1          3       92.6       20       34.55          26.52
+Rg from /opt/pdk/sky130A/libs.tech/magic/sky130A.tech, extract section, variant ()
 configuration build/sky130/split/w3n20.toml
 signoff 1.6c: split_w3n20 (analog, sky130); logs in build/signoff/split_w3n20
 PASS  lvs          1 of 1 items passed, 1 s
@@ -51,8 +55,20 @@ wrote build/extracted/w3n20.spice
 ```
 
 A split may not take the name of a sweep cell, because both would be extracted to the same file.
+The study benches run on the sweep cells only, so a split gets its gate resistance estimate from
+the build but no rf figures.
 
-## 3 Tools
+## 3 Study
+
+`make` runs `signoff run signoff/mos_sky130.toml` whole and then prints the study table at every
+corner from the bench logs. The `rg_<cell>` bench solves the extracted gate network and compares
+it with the estimate of `shrubcell.rg`; the `rf_<cell>` bench simulates the extracted netlist and
+prints gm, Cgg, Cgd, gds, fT, fMAX, Rn and their bias. `make plots DATE=YYYY-MM-DD`, on a committed
+tree after `make study`, writes `doc/study/figures_sky130.csv` and the trend plots; it needs
+matplotlib (`python3 -m pip install matplotlib`), which CI does not use. The whole run took 15.9 s
+on 8 cores on commit 497b0bc on 2026-12-25.
+
+## 4 Tools
 
 The Python packages (klayout, numpy, scipy, spicelib, pytest) come from PyPI through `make`. The
 tools in the following table cannot be installed by the project and must be on the machine.
@@ -69,7 +85,7 @@ tools in the following table cannot be installed by the project and must be on t
 `signoff run signoff/NAME.toml` judges one design. Only a last line of `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints last.
 
-## 4 Layout
+## 5 Layout
 
 The library is laid out as shown below.
 
@@ -79,17 +95,21 @@ The library is laid out as shown below.
 | `shrubcell/draw/`       | rectangles, cut arrays and labels |
 | `shrubcell/primitives/` | `mos.py`, the multi-finger, multi-island MOS |
 | `shrubcell/build.py`    | the sweep cells and their table, and own splits |
+| `shrubcell/rg.py`       | gate resistance estimate from the drawn cell and the kit's Magic tech file |
+| `shrubcell/study/`      | extracted netlist reader, resistor network solver, `rg` and `rf` benches, study table |
 | `benches/sky130/`       | `od8`/`od16` attempts (`make attempts`, outside CI), the island-gap weight bench and the drawing-time benchmark |
 | `signoff/`              | one configuration per design, the locked limits and `pending` |
 | `tests/`                | pytest |
-| `doc/`                  | datasheets and the design review |
+| `doc/`                  | datasheets, the study report and its plot script, the design review |
 
 Generated layouts and netlists go to `build/`, which git ignores.
 
-## 5 Documents
+## 6 Documents
 
 The documents under `doc/` are listed below.
 
 - Multi-finger nMOS primitive: parameters, ports, the SKY130 cell table and the `od8`/`od16` attempts
+- Layout-dependence study of multi-finger nMOS, SKY130: gate resistance, RF figures and the
+  reference's trends
 - Design review: each finding with its fix and the test or run that holds it
 - CI budget: measured run times on two cores
