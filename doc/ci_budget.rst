@@ -9,7 +9,7 @@ CI budget
 1 Method
 ========
 
-Each step was run once in a fresh clone of commit a31d34d on 2026-12-25,
+Each step was run once in a fresh clone of commit c86189a on 2026-12-25,
 with a copy of the locked folder beside it, pinned to two cores with
 ``taskset -c 0,1`` and with an empty HOME. The Python dependencies were
 already installed, so pip only checked them, and ``make all`` installed the
@@ -28,26 +28,33 @@ run one by one with ``build/`` removed before ``make all``.
 ========================================== ============ ===============================================
 Step                                       Wall time    Note
 ========================================== ============ ===============================================
-``bash .ci/run``, whole                    31 s         exit 0, verdict SIGNOFF OPEN through pending rows
-``make all``                               7.7 s        eleven SKY130 cells, GDS and SPICE
-``make test``                              13.2 s       157 tests, 12.8 s inside pytest
-``signoff run signoff/mos_sky130.toml``    10.9 s       DRC, LVS and pex of eleven cells, ``rc``
+``bash .ci/run``, whole                    115.4 s      exit 0, verdict SIGNOFF OPEN through pending rows
+``make all``                               8.5 s        eleven SKY130 cells, GDS, SPICE and figures
+``make test``                              47.1 s       262 tests and one expected failure, 46.3 s
+                                                        inside pytest
+``signoff run signoff/mos_sky130.toml``    50.0 s       DRC, LVS and pex of eleven cells, ``rc``, and
+                                                        the ``rg`` and ``rf`` benches of eleven cells
+                                                        at three corners
 ========================================== ============ ===============================================
 
-The single ``mos_sky130`` run reports 9 s for DRC, 8 s for LVS and 10 s for
-pex; the checks overlap, so their sum exceeds the wall time. The lock
-comparison of that run passed. The run on commit 15a7d0a, 2026-12-24, with
-seven cells and 83 tests, took 26.2 s whole.
+The single ``mos_sky130`` run reports 11 s for DRC, 8 s for LVS, 11 s for
+pex and 49 s for the 66 bench runs; the checks overlap, so their sum exceeds
+the wall time. The lock comparison of that run passed. Against the
+architecture's budget of 8 minutes for ``mos_sky130`` and 3 minutes for
+``make test``, the run takes 10 % and the tests 26 %. Earlier whole runs took
+26.2 s (commit 15a7d0a, 2026-12-24, seven cells, 83 tests, no benches) and
+31 s (commit a31d34d, 2026-12-25, eleven cells, 157 tests, no benches).
 
 3 Not in CI
 ===========
 
 ``make attempts`` (the ``od8`` and ``od16`` attempts of the Multi-finger nMOS
 primitive, section 6) runs outside CI and fails its DRC by design; it was
-not timed. ``make split WF=3 NF=20`` took 6.0 s on commit a31d34d,
-2026-12-25, on the whole machine, with the package already installed. The Rg
-and RF benches and the amplifier are not built, so the budget of the
-architecture for them is not yet measured.
+not timed. ``make split WF=3 NF=20`` took 7.2 s on commit 497b0bc,
+2026-12-25, on the whole machine (8 cores), with the package already
+installed. ``make study`` took 49.4 s on two cores in the clone of commit
+c86189a; it is the ``mos_sky130`` run and the study table. The amplifier is
+not built, so the architecture's budget for it is not yet measured.
 
 4 Drawing time against finger count
 ===================================

@@ -6,7 +6,8 @@ import dataclasses
 
 import klayout.db as db
 
-from shrubcell import KitError, kits
+from shrubcell import KitError
+from shrubcell.kits import sky130 as kit_sky130
 from shrubcell.primitives import mos
 from shrubcell.study.network import mean_resistance
 
@@ -171,8 +172,8 @@ def estimate(device, res="typ", extracted_res="typ"):
     if device.kit.name != "sky130":
         raise KitError(f"the gate resistance estimate is written for sky130 only, "
                        f"not {device.kit.name}")
-    lumped = kits.sky130.resistances(extracted_res)
-    corner = kits.sky130.resistances(res)
+    lumped = kit_sky130.resistances(extracted_res)
+    corner = kit_sky130.resistances(res)
 
     access, chains, _ = _network(device, lumped)
     resistors = access + [r for chain, _ in chains for r in chain]
