@@ -50,56 +50,47 @@ def main(argv):
     kit = source.stem.replace("figures_", "")
     out = source.parent
 
+    widths = [wf for _, wf, _ in WF_SERIES]
+    counts = [nf for _, _, nf in WF_SERIES]
+    cells = [cell for cell, _, _ in WF_SERIES]
+
+    def column(name, corner):
+        return [figures[cell, corner][name] for cell in cells]
+
+    def finish(figure, axis, ticks, xlabel, ylabel, title, name):
+        axis.set_xscale("log", base=2)
+        axis.set_xticks(ticks, [f"{t:g}" for t in ticks])
+        axis.set_xlabel(xlabel)
+        axis.set_ylabel(ylabel)
+        axis.set_title(f"{kit}: {title}")
+        axis.legend(fontsize=7)
+        axis.grid(True, alpha=0.3)
+        footer(figure, header)
+        save(figure, out / f"{kit}_{name}.png")
+
     # fT against finger width
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    widths = [wf for _, wf, _ in WF_SERIES]
     for corner, style in CORNERS:
-        axis.plot(widths, [figures[c, corner]["ft_eq1_ghz"] for c, _, _ in WF_SERIES], style,
-                  label=f"{corner}, equation (1)")
-    axis.plot(widths, [figures[c, "tt"]["ft_sim_ghz"] for c, _, _ in WF_SERIES], "kx",
-              label="tt, |Y21/Y11| = 1")
-    axis.set_xscale("log", base=2)
-    axis.set_xticks(widths, [f"{w:g}" for w in widths])
-    axis.set_xlabel("finger width WF (um), 64 um in all")
-    axis.set_ylabel("fT (GHz)")
-    axis.set_title(f"{kit}: fT against finger width")
-    axis.legend(fontsize=7)
-    axis.grid(True, alpha=0.3)
-    footer(figure, header)
-    save(figure, out / f"{kit}_ft_wf.png")
+        axis.plot(widths, column("ft_eq1_ghz", corner), style, label=f"{corner}, equation (1)")
+    axis.plot(widths, column("ft_sim_ghz", "tt"), "kx", label="tt, |Y21/Y11| = 1")
+    finish(figure, axis, widths, "finger width WF (um), 64 um in all", "fT (GHz)",
+           "fT against finger width", "ft_wf")
 
     # fMAX against finger count
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    counts = [nf for _, _, nf in WF_SERIES]
     for corner, style in CORNERS:
-        axis.plot(counts, [figures[c, corner]["fmax_ghz"] for c, _, _ in WF_SERIES], style,
-                  label=corner)
-    axis.set_xscale("log", base=2)
-    axis.set_xticks(counts, [str(n) for n in counts])
-    axis.set_xlabel("finger count NF, 64 um in all")
-    axis.set_ylabel("fMAX (GHz)")
-    axis.set_title(f"{kit}: fMAX against finger count")
-    axis.legend(fontsize=7)
-    axis.grid(True, alpha=0.3)
-    footer(figure, header)
-    save(figure, out / f"{kit}_fmax_nf.png")
+        axis.plot(counts, column("fmax_ghz", corner), style, label=corner)
+    finish(figure, axis, counts, "finger count NF, 64 um in all", "fMAX (GHz)",
+           "fMAX against finger count", "fmax_nf")
 
     # Rg against finger width
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    axis.plot(widths, [figures[c, "tt"]["rg_ext_ohm"] for c, _, _ in WF_SERIES], "o-",
-              label="extracted, centre-lumped")
+    axis.plot(widths, column("rg_ext_ohm", "tt"), "o-", label="extracted, centre-lumped")
     for corner, style in CORNERS:
-        axis.plot(widths, [figures[c, corner]["rg_layout_ohm"] for c, _, _ in WF_SERIES],
-                  style.replace("o", "D"), label=f"layout, distributed, {corner}")
-    axis.set_xscale("log", base=2)
-    axis.set_xticks(widths, [f"{w:g}" for w in widths])
-    axis.set_xlabel("finger width WF (um), 64 um in all")
-    axis.set_ylabel("Rg (ohm)")
-    axis.set_title(f"{kit}: gate resistance against finger width")
-    axis.legend(fontsize=7)
-    axis.grid(True, alpha=0.3)
-    footer(figure, header)
-    save(figure, out / f"{kit}_rg_wf.png")
+        axis.plot(widths, column("rg_layout_ohm", corner), style.replace("o", "D"),
+                  label=f"layout, distributed, {corner}")
+    finish(figure, axis, widths, "finger width WF (um), 64 um in all", "Rg (ohm)",
+           "gate resistance against finger width", "rg_wf")
 
     # fT, fMAX and Rg against island count
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
