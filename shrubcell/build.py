@@ -26,9 +26,24 @@ SWEEP = {
         ("w2n1",        2.0,  1,   1,       {}),
         ("w2n1_both",   2.0,  1,   1,       {"gate_ends": "both"}),
     ],
+    "sg13g2": [
+        ("w2n32",       2.0,  32,  1,       {}),
+        ("w1n64",       1.0,  64,  1,       {}),
+        ("w05n128",     0.5,  128, 1,       {}),
+        ("od2",         2.0,  32,  2,       {}),
+        ("od4",         2.0,  32,  4,       {}),
+        ("od5",         2.0,  32,  5,       {}),
+        ("od8",         2.0,  32,  8,       {"dogbone": True}),
+        ("w2n4_both",   2.0,  4,   1,       {"gate_ends": "both"}),
+        ("w2n4_strip",  2.0,  4,   1,       {"guard_ring": False}),
+        ("w03n1",       0.3,  1,   1,       {}),
+        ("w03n1_both",  0.3,  1,   1,       {"gate_ends": "both"}),
+        ("w2n1",        2.0,  1,   1,       {}),
+        ("w2n1_both",   2.0,  1,   1,       {"gate_ends": "both"}),
+    ],
 }
 
-LENGTH = {"sky130": 0.15}
+LENGTH = {"sky130": 0.15, "sg13g2": 0.13}
 
 
 def cells(kit):
@@ -108,6 +123,8 @@ def split_name(device, length):
         name += f"_d{device.dummies}"
     if not device.guard_ring:
         name += "_strip"
+    if device.dogbone:
+        name += "_bone"
     return name
 
 
@@ -119,7 +136,7 @@ def split(args):
     options = {"islands": args.islands, "gate_ends": args.gate_ends, "dummies": args.dummies}
     options = {key: value for key, value in options.items() if value is not None}
     device = MultiFinger(kit, "n", args.wf, args.nf, l, guard_ring=not args.no_ring,
-                         name=args.name or "split", **options)
+                         dogbone=args.dogbone, name=args.name or "split", **options)
     name = args.name or split_name(device, least)
     if not CELL_NAME.fullmatch(name):
         raise LayoutError(f"name {name!r} is no cell name: letters, digits and _ only")
@@ -159,11 +176,13 @@ def main(argv=None):
     own.add_argument("--gate-ends", help="one or both (default one)")
     own.add_argument("--dummies", type=_value, help="dummy gates at each end (default 2)")
     own.add_argument("--no-ring", action="store_true", help="tap strip in place of the ring")
+    own.add_argument("--dogbone", action="store_true",
+                     help="islands too narrow for a contact widen away from the gate")
     own.add_argument("--name", help="cell name (default from the parameters, as w3n20)")
     args = parser.parse_args(argv)
 
     given = [key for key in SPLIT_OPTIONS if getattr(args, key) is not None] + \
-        (["no_ring"] if args.no_ring else [])
+        (["no_ring"] if args.no_ring else []) + (["dogbone"] if args.dogbone else [])
     try:
         if given:
             if args.wf is None or args.nf is None:

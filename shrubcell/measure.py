@@ -39,6 +39,11 @@ def read(gds, kit):
     poly = _region(cell, layout, kit.layers["poly"]).merged()
     diff = _region(cell, layout, kit.layers["diff"]).merged()
     tap = _region(cell, layout, kit.layers["tap"]).merged()
+    if kit.layers["tap"] == kit.layers["diff"]:
+        # SG13G2 draws both in Activ; the tap is the part under pSD
+        implant = _region(cell, layout, kit.layers["psdm"])
+        tap = (tap & implant).merged()
+        diff = (diff - implant).merged()
     if diff.is_empty() or poly.is_empty():
         raise LayoutError(f"GDS {path} has no diffusion or no poly on the kit's layers")
 

@@ -19,13 +19,28 @@ def sky130():
 
 
 @pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    """Every SKY130 sweep cell, built from source by the build command."""
-    out = tmp_path_factory.mktemp("build")
-    done = subprocess.run([sys.executable, "-m", "shrubcell.build", "--kit", "sky130",
+def sg13g2():
+    return kits.load("sg13g2")
+
+
+def _build(tmp_path_factory, kit):
+    out = tmp_path_factory.mktemp(f"build_{kit}")
+    done = subprocess.run([sys.executable, "-m", "shrubcell.build", "--kit", kit,
                            "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    return out / "sky130"
+    return out / kit
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Every SKY130 sweep cell, built from source by the build command."""
+    return _build(tmp_path_factory, "sky130")
+
+
+@pytest.fixture(scope="session")
+def built_sg13g2(tmp_path_factory):
+    """Every SG13G2 sweep cell, built from source by the build command."""
+    return _build(tmp_path_factory, "sg13g2")
 
 
 @pytest.fixture(scope="session")
@@ -34,12 +49,15 @@ def extract(tmp_path_factory):
     with parasitics "rc" as the sweep's configuration has them."""
     root = tmp_path_factory.mktemp("extract")
     (root / "signoff").mkdir()
-    limits = "signoff/mos_sky130.limits.toml"
-    (root / limits).write_text((ROOT / limits).read_text())
+    for kit in ("sky130", "sg13g2"):
+        limits = f"signoff/mos_{kit}.limits.toml"
+        (root / limits).write_text((ROOT / limits).read_text())
     count = [0]
 
     def run(*devices):
         count[0] += 1
+        kit = devices[0].kit.name
+        limits = f"signoff/mos_{kit}.limits.toml"
         names = [device.name for device in devices]
         for device in devices:
             device.write(root / "cells" / f"{device.name}.gds",

@@ -122,3 +122,27 @@ def test_unknown_sweep_cell_refused(tmp_path, capsys):
     assert build.main(["--out", str(tmp_path), "w2n1", "w2n33"]) == 1
     assert "w2n33" in capsys.readouterr().err
     assert not (tmp_path / "sky130").exists()
+
+
+# ----------------------------------------------------------------------------
+# SG13G2 splits, dog-bone islands among them
+# ----------------------------------------------------------------------------
+
+def test_sg13g2_dogbone_split(tmp_path, sg13g2):
+    done = split(tmp_path, "--kit", "sg13g2", "--wf", "1.5", "--nf", "6", "--islands", "6",
+                 "--dogbone")
+    assert done.returncode == 0, done.stderr
+    folder = tmp_path / "sg13g2" / "split"
+    assert (folder / "gds" / "w1p5n6_od6_bone.gds").is_file()
+    text = (folder / "spice" / "w1p5n6_od6_bone.spice").read_text()
+    assert text.count("sg13_lv_nmos w=1.5u l=0.13u ng=6") == 6
+    g = read(folder / "gds" / "w1p5n6_od6_bone.gds", sg13g2)
+    assert within(g["active_width_um"], 9.0, 0.005)
+    assert 'include    = "signoff/mos_sg13g2.limits.toml"' in (
+        folder / "w1p5n6_od6_bone.toml").read_text()
+
+
+def test_sg13g2_split_without_dogbone_refused(tmp_path):
+    done = split(tmp_path, "--kit", "sg13g2", "--wf", "1.5", "--nf", "6", "--islands", "6")
+    assert done.returncode == 1
+    assert "cannot hold a contact" in done.stderr and "Cnt.a" in done.stderr

@@ -1,9 +1,193 @@
 # ----------------------------------------------------------------------------
-# sg13g2.py      IHP SG13G2 kit table (not drawn yet)
+# sg13g2.py      IHP SG13G2 kit table: layers, rules, devices
 # ----------------------------------------------------------------------------
 
+import json
+import re
+
 from shrubcell import KitError
+from shrubcell.kits import Kit, Resistance, magic_resistances, pdk_root, read_lyp
+
+KIT = "ihp-sg13g2"
+
+# Roles follow the SKY130 stack. SG13G2 has no local interconnect, no mcon,
+# no npc and no n implant (n+ is Activ outside pSD), so those roles are absent
+# and the contact role (licon) is Cont, from Activ or GatPoly to Metal1.
+LAYERS = {
+    "diff":       "Activ.drawing",
+    "tap":        "Activ.drawing",
+    "nwell":      "NWell.drawing",
+    "psdm":       "pSD.drawing",
+    "poly":       "GatPoly.drawing",
+    "licon":      "Cont.drawing",
+    "met1":       "Metal1.drawing",
+    "via":        "Via1.drawing",
+    "met2":       "Metal2.drawing",
+    "met1_label": "Metal1.text",
+    "met2_label": "Metal2.text",
+}
+
+# Rule names as the kit writes them; Metal2 to Metal5 share the Mn values
+RULES = {
+    "grid":               "grid",
+    "poly_width":         "Gat.a",
+    "poly_space":         "Gat.b",
+    "poly_field_diff":    "Gat.d",
+    "poly_endcap":        "Gat.c",
+    "sd_length":          "Act.c",
+    "gate_width":         "Act.a",
+    "difftap_space":      "Act.b",
+    "licon":              "Cnt.a",
+    "licon_space":        "Cnt.b",
+    "licon_diff_enc":     "Cnt.c",
+    "licon_diff_enc_end": "Cnt.c",
+    "licon_tap_enc":      "Cnt.c",
+    "licon_poly_enc":     "Cnt.d",
+    "licon_poly_enc_end": "Cnt.d",
+    "licon_gate":         "Cnt.f",
+    "poly_licon_diff":    "Cnt.e",
+    "m1_width":           "M1.a",
+    "m1_space":           "M1.b",
+    "m1_licon_enc":       "M1.c",
+    "m1_licon_enc_end":   "M1.c1",
+    "via":                "V1.a",
+    "via_space":          "V1.b",
+    "m1_via_enc":         "V1.c",
+    "m1_via_enc_end":     "V1.c1",
+    "m2_width":           "M2.a",
+    "m2_space":           "M2.b",
+    "m2_via_enc":         "M2.c",
+    "m2_via_enc_end":     "M2.c1",
+    "implant_enc":        "pSD.c1",
+    "implant_gate":       "pSD.j",
+    "min_length":         "Gat.a1",
+}
+
+# Area rules, read in um2 and kept in nm2
+AREAS = {
+    "m1_area":            "M1.d",
+}
+
+# Row geometry in nm. The strips are the model's z1 and z2. The gate Cont
+# sits 0.26 um above Activ, so that the bar's Metal1 clears the strips'
+# Metal1 by M1.b. GatPoly is salicided (7 ohm/sq), so a gate bar of
+# minimum Metal1 would hold most of the gate resistance of a long row; the
+# bar's Metal1 is therefore 1.09 um tall and runs under the drain bus.
+ROW = {
+    "strip_inner": 380,   # Cnt.f + Cnt.a + Cnt.f
+    "strip_end":   340,   # Cnt.f + Cnt.a + Cnt.c
+    "bar_low":     190,   # Cont at 260, Cnt.d below it
+    "bar_high":    490,
+    "strap_half":  105,   # V1.a + 2 x V1.c
+    "strap_clear": 180,   # M1.b
+    "bone_step":   70,    # Gat.d, gate edge to a dog-bone's widened Activ
+    "gate_metal":  1090,  # metal 1 height of a gate bar, under the drain bus
+}
+
+
+def _tech():
+    return pdk_root() / KIT / "libs.tech" / "klayout" / "tech"
+
+
+def _deck_values(path):
+    """Rule values that a KLayout deck prints in its output lines ('NAME', '... = 0.05')."""
+    if not path.is_file():
+        raise KitError(f"DRC deck {path} is missing")
+    found = {}
+    pattern = r'\.output\(\s*"([\w.]+)"\s*,\s*"[^"]*=\s*([-+]?\d*\.?\d+)\s*(?:\(|")'
+    for name, value in re.findall(pattern, path.read_text()):
+        found.setdefault(name, float(value))
+    return found
+
+
+def read_rules():
+    """Every rule of RULES in nm with its name and source: the main deck's
+    value file first, then the output lines of the extra-rule deck."""
+    drc = _tech() / "drc" / "rule_decks"
+    values_file, extra_file = drc / "sg13g2_tech_default.json", drc / "sg13g2_maximal.drc"
+    if not values_file.is_file():
+        raise KitError(f"DRC value file {values_file} is missing")
+    try:
+        values = json.loads(values_file.read_text())["drc_rules"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{values_file} holds no readable drc_rules table: {error}") from error
+    extra = _deck_values(extra_file)
+
+    rules = {}
+    for key, name in list(RULES.items()) + list(AREAS.items()):
+        field = re.sub(r"^M2_", "Mn_", name.replace(".", "_"))
+        if field in values:
+            value, source = values[field], str(values_file)
+        elif name in extra:
+            value, source = extra[name], str(extra_file)
+        else:
+            raise KitError(f"neither {values_file} nor {extra_file} gives rule {name}")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
+            raise KitError(f"{source}: rule {name} = {value!r} is no length")
+        scale = 1e6 if key in AREAS else 1e3
+        rules[key] = (round(value * scale), name, source)
+
+    contact = rules["licon"][0] + 2 * rules["licon_diff_enc"][0]
+    rules["contact_island"] = (contact, "Cnt.a + 2 x Cnt.c", rules["licon"][2])
+    return rules
 
 
 def load():
-    raise KitError("the SG13G2 kit table is not built yet: shrubcell draws on sky130 only so far")
+    lyp = _tech() / "sg13g2.lyp"
+    table = read_lyp(lyp)
+    missing = [name for name in LAYERS.values() if name not in table]
+    if missing:
+        raise KitError(f"{lyp} names no layer {', '.join(missing)}")
+    layers = {key: table[name] for key, name in LAYERS.items()}
+    return Kit(name="sg13g2", source=str(lyp), layers=layers, rules=read_rules(),
+               nmos="sg13_lv_nmos", pmos="sg13_lv_pmos", row=dict(ROW), finger_param="ng",
+               rule_file=str(_tech() / "drc" / "rule_decks" / "sg13g2_tech_default.json"))
+
+
+# ----------------------------------------------------------------------------
+# Sheet and contact resistance
+# ----------------------------------------------------------------------------
+
+# Magic variant and model library section for each corner resistance
+VARIANT = {"typ": "", "wcs": "hrhc", "bcs": "lrlc"}
+SECTION = {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
+
+RESIST = {
+    "met1": "(allm1)/metal1",
+    "met2": "(allm2)/metal2",
+}
+CONTACT = {
+    "licon_poly": "pc",
+    "licon_diff": "alldiffcont",
+    "via":        "via1",
+}
+
+
+def _gate_sheet(res):
+    """Salicided GatPoly per square (the rsil resistor's sheet) of one corner
+    section of the kit's resistor corner library."""
+    path = pdk_root() / KIT / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+    if not path.is_file():
+        raise KitError(f"resistor corner library {path} is missing")
+    section = SECTION[res]
+    match = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", path.read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise KitError(f"{path} has no section {section}")
+    value = re.search(r"^\s*\.param\s+rsh_rsil\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*$",
+                      match.group(1), re.MULTILINE)
+    if not value:
+        raise KitError(f"{path} gives no rsh_rsil in section {section}")
+    return float(value.group(1)), f"{path}, section {section}, rsh_rsil"
+
+
+def resistances(res="typ"):
+    """Sheet and cut resistances of one corner. Metal and cuts come from the
+    Magic tech file, whose extract section gives no GatPoly value, so the gate
+    poly comes from the resistor corner library."""
+    if res not in VARIANT:
+        raise KitError(f"res = {res!r} must be one of {', '.join(VARIANT)}")
+    tech = pdk_root() / KIT / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    values = magic_resistances(tech, VARIANT[res], RESIST, CONTACT)
+    poly, source = _gate_sheet(res)
+    return Resistance(dict(values.sheet, poly=poly), values.cut, f"{values.source}; {source}")

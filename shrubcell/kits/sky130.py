@@ -2,11 +2,8 @@
 # sky130.py      SKY130A kit table: layers, rules, devices
 # ----------------------------------------------------------------------------
 
-import dataclasses
-import re
-
 from shrubcell import KitError
-from shrubcell.kits import pdk_root, read_lyp
+from shrubcell.kits import Kit, magic_resistances, pdk_root, read_lyp
 
 # Rule distances in nm, each with its name in the kit's KLayout deck
 # libs.tech/klayout/drc/sky130A.lydrc. The deck has no nsd.5a, so that
@@ -52,6 +49,19 @@ RULES = {
     "m2_via_enc_end":     (85,  "m2.5"),
     "implant_enc":        (125, "nsd.5a"),
     "min_length":         (150, "poly.1a"),
+    "contact_island":     (290, "licon.1 + 2 x licon.5c"),
+    "m1_area":            (83000, "m1.6"),   # nm2, from sky130A_mr.drc
+}
+
+# Row geometry of the multi-finger primitive in nm
+ROW = {
+    "strip_inner": 280,   # licon.11 + licon.1 + licon.11
+    "strip_end":   290,   # end strip, licon.5c on the outer side
+    "bar_low":     200,   # poly bar above diffusion
+    "bar_high":    530,
+    "strap_half":  130,   # metal 1 and 2 over a strip
+    "strap_clear": 160,   # strips to the side gate strap
+    "gate_metal":  290,   # metal 1 height of a gate bar
 }
 
 LAYERS = {
@@ -74,22 +84,6 @@ LAYERS = {
 }
 
 
-@dataclasses.dataclass(frozen=True)
-class Kit:
-    name: str
-    source: str
-    layers: dict
-    rules: dict
-    nmos: str
-    pmos: str
-
-    def rule(self, key):
-        return self.rules[key][0]
-
-    def rule_name(self, key):
-        return self.rules[key][1]
-
-
 def load():
     lyp = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     table = read_lyp(lyp)
@@ -98,7 +92,8 @@ def load():
         raise KitError(f"{lyp} names no layer {', '.join(missing)}")
     layers = {key: table[name] for key, name in LAYERS.items()}
     return Kit(name="sky130", source=str(lyp), layers=layers, rules=dict(RULES),
-               nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8")
+               nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8", row=dict(ROW),
+               rule_file=str(lyp.parents[1] / "drc" / "sky130A.lydrc"))
 
 
 # ----------------------------------------------------------------------------
@@ -121,46 +116,9 @@ CONTACT = {           # per cut
 }
 
 
-@dataclasses.dataclass(frozen=True)
-class Resistance:
-    sheet: dict        # ohm per square
-    cut: dict          # ohm per contact or via
-    source: str
-
-
 def resistances(res="typ"):
     """Sheet and cut resistances of one corner, read from the kit's Magic tech file."""
     if res not in VARIANT:
         raise KitError(f"res = {res!r} must be one of {', '.join(VARIANT)}")
     tech = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
-    if not tech.is_file():
-        raise KitError(f"Magic tech file {tech} is missing")
-    variant = VARIANT[res]
-    section, active = False, False
-    found = {}
-    for line in tech.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if not section:
-            section = words == ["extract"]
-            continue
-        if words == ["end"]:
-            break
-        if words[0] == "variants":
-            names = re.findall(r"\(([^)]*)\)|(\*)", " ".join(words[1:]))
-            active = any(star or name == variant for name, star in names)
-            continue
-        if active and words[0] in ("resist", "contact") and len(words) >= 3:
-            found.setdefault((words[0], words[1]), words[2])
-    sheet, cut = {}, {}
-    for table, kind, keys in ((sheet, "resist", RESIST), (cut, "contact", CONTACT)):
-        for key, layers in keys.items():
-            text = found.get((kind, layers))
-            if text is None:
-                raise KitError(f"{tech} gives no '{kind} {layers}' for variant ({variant})")
-            try:
-                table[key] = float(text) / 1000.0
-            except ValueError as error:
-                raise KitError(f"{tech}: '{kind} {layers} {text}' is not a number") from error
-    return Resistance(sheet, cut, f"{tech}, extract section, variant ({variant})")
+    return magic_resistances(tech, VARIANT[res], RESIST, CONTACT)

@@ -15,11 +15,8 @@ from shrubcell.draw import Canvas
 
 GATE_ENDS = ("one", "both")
 
-# Row geometry in nm, derived from the kit rules in MultiFinger.__init__
-STRIP_INNER = 280      # licon.11 + licon.1 + licon.11
-STRIP_END   = 290      # end strip, licon.5 on the outer side
-BAR_LOW     = 200      # poly bar above diffusion
-BAR_HIGH    = 530
+# Row geometry in nm common to both kits; the strips, bars and straps are
+# the kit table's (Kit.row)
 BUS_GAP     = 700      # diffusion edge to metal 2 bus
 BUS_WIDTH   = 500
 RING_GAP    = 400      # drawn shapes to tap ring
@@ -42,6 +39,12 @@ def _number(name, value, integer=False):
     return int(value) if integer else float(value)
 
 
+def _half_for_area(area, height, grid):
+    """Half width, on the grid, of a metal piece of `height` that meets a minimum area."""
+    half = -(-area // (2 * height))
+    return -(-half // grid) * grid
+
+
 def _on_grid(name, micron, grid):
     nm = micron * 1000.0
     whole = round(nm)
@@ -54,7 +57,7 @@ class MultiFinger:
     """One row of nf gate fingers, each across `islands` diffusion islands."""
 
     def __init__(self, kit, polarity, wf, nf, l, islands=1, gate_ends="one",
-                 dummies=2, guard_ring=True, name="mos"):
+                 dummies=2, guard_ring=True, name="mos", dogbone=False):
         self.kit = kit if hasattr(kit, "rule") else kits.load(kit)
         if polarity not in ("n", "p"):
             raise LayoutError(f"polarity = {polarity!r} must be 'n' or 'p'")
@@ -78,6 +81,8 @@ class MultiFinger:
             raise LayoutError(f"gate_ends = {gate_ends!r} must be one of {GATE_ENDS}")
         if not isinstance(guard_ring, bool):
             raise LayoutError(f"guard_ring = {guard_ring!r} must be True or False")
+        if not isinstance(dogbone, bool):
+            raise LayoutError(f"dogbone = {dogbone!r} must be True or False")
 
         grid = self.kit.rule("grid")
         wf_nm = _on_grid("wf", wf, grid)
@@ -93,6 +98,12 @@ class MultiFinger:
                 f"island width {island / 1000:g} um (wf = {wf:g} um over {islands} islands) "
                 f"is below {least / 1000:g} um, the minimum gate width of rule "
                 f"{self.kit.rule_name('gate_width')}")
+        contact = self.kit.rule("contact_island")
+        if island < contact and not dogbone:
+            raise LayoutError(
+                f"island width {island / 1000:g} um (wf = {wf:g} um over {islands} islands) "
+                f"cannot hold a contact, which needs {contact / 1000:g} um "
+                f"({self.kit.rule_name('contact_island')}); draw it with dogbone=True")
         if l_nm < self.kit.rule("min_length"):
             raise LayoutError(
                 f"l = {l:g} um is below {self.kit.rule('min_length') / 1000:g} um "
@@ -102,8 +113,11 @@ class MultiFinger:
         self.wf, self.l, self.nf = wf, l, nf
         self.islands, self.dummies = islands, dummies
         self.gate_ends, self.guard_ring = gate_ends, guard_ring
+        self.dogbone = dogbone and island < contact
         self.name = name
         self.island_nm, self.l_nm = island, l_nm
+        # a dog-bone row keeps Act.b between the widened strips
+        self.island_gap = self.kit.rule("difftap_space") + 2 * self._bone_grow()
         self.canvas = None
 
         x0, y0, x1, y1 = self.extent()
@@ -119,23 +133,37 @@ class MultiFinger:
     # Row plan
     # ------------------------------------------------------------------------
 
+    def _strips(self):
+        """End and inner strip lengths and the contact's distance from the gate, nm.
+        A dog-bone strip keeps its contact inside the widened Activ."""
+        k = self.kit
+        offset = k.rule("licon_gate")
+        if self.dogbone:
+            offset = max(offset, k.row["bone_step"] + k.rule("licon_diff_enc"))
+        lic = k.rule("licon")
+        end = max(k.row["strip_end"], offset + lic + k.rule("licon_diff_enc_end"))
+        inner = max(k.row["strip_inner"], 2 * offset + lic)
+        return end, inner, offset
+
     def extent(self):
         """Bound of the drawn cell in nm, counted without drawing: the row and BORDER."""
         d, nf, gate = self.dummies, self.nf, self.l_nm
-        length = STRIP_END + (d + nf - 1) * STRIP_INNER + (d + nf) * gate
+        strip_end, strip_inner, _ = self._strips()
+        length = strip_end + (d + nf - 1) * strip_inner + (d + nf) * gate
         breaks = nf % 2 == 1 and d > 0
-        length += STRIP_END if (d == 0 or breaks) else STRIP_INNER
+        length += strip_end if (d == 0 or breaks) else strip_inner
         if breaks:
-            length += self.kit.rule("difftap_space") + STRIP_END
+            length += self.kit.rule("difftap_space") + strip_end
         if d:
-            length += d * gate + (d - 1) * STRIP_INNER + STRIP_END
+            length += d * gate + (d - 1) * strip_inner + strip_end
         n = self.islands
-        height = n * self.island_nm + (n - 1) * self.kit.rule("difftap_space")
+        height = n * self.island_nm + (n - 1) * self.island_gap
         return -BORDER, -BORDER, length + BORDER, height + BORDER
 
     def _plan(self):
         """Strips and gates from left to right, with x ranges in nm."""
         strips, gates, segments = [], [], []
+        strip_end, strip_inner, _ = self._strips()
         x = 0
         start = 0
         pending_gate = [None]
@@ -155,23 +183,23 @@ class MultiFinger:
 
         d = self.dummies
         for i in range(d):
-            strip("S", STRIP_END if i == 0 else STRIP_INNER)
+            strip("S", strip_end if i == 0 else strip_inner)
             gate("dummy")
         for j in range(self.nf):
             first = (j == 0 and d == 0)
-            strip("S" if j % 2 == 0 else "D", STRIP_END if first else STRIP_INNER)
+            strip("S" if j % 2 == 0 else "D", strip_end if first else strip_inner)
             gate("active")
         last = "S" if self.nf % 2 == 0 else "D"
         breaks = last == "D" and d > 0
-        strip(last, STRIP_END if (d == 0 or breaks) else STRIP_INNER)
+        strip(last, strip_end if (d == 0 or breaks) else strip_inner)
         if breaks:
             segments.append((start, x))
             x += self.kit.rule("difftap_space")
             start = x
-            strip("S", STRIP_END)
+            strip("S", strip_end)
         for i in range(d):
             gate("dummy")
-            strip("S", STRIP_END if i == d - 1 else STRIP_INNER)
+            strip("S", strip_end if i == d - 1 else strip_inner)
         segments.append((start, x))
         return strips, gates, segments
 
@@ -184,56 +212,77 @@ class MultiFinger:
         c = Canvas(k, self.name)
         strips, gates, segments = self._plan()
         n, wi = self.islands, self.island_nm
-        gap = k.rule("difftap_space")
+        gap = self.island_gap
         top = n * wi + (n - 1) * gap
         lic, lic_sp = k.rule("licon"), k.rule("licon_space")
-        mc, mc_sp = k.rule("mcon"), k.rule("mcon_space")
         via, via_sp = k.rule("via"), k.rule("via_space")
-        li_end = k.rule("li_licon_enc_end")
+        local = k.local
+        if local:
+            mc, mc_sp = k.rule("mcon"), k.rule("mcon_space")
+            cap = k.rule("li_licon_enc_end")
+        else:
+            cap = k.rule("m1_licon_enc_end")
+        row = k.row
+        grid = k.rule("grid")
+        bar_low, bar_high, half = row["bar_low"], row["bar_high"], row["strap_half"]
         both = self.gate_ends == "both"
+        _, _, offset = self._strips()
 
         # diffusion islands
         for x0, x1 in segments:
             for i in range(n):
                 y0 = i * (wi + gap)
                 c.box("diff", x0, y0, x1, y0 + wi)
+        if self.dogbone:
+            self._bones(c, strips, gates, top)
 
         # source and drain strips
         enc = k.rule("licon_diff_enc_end")
+        bone = self._bone_grow()
         for s in strips:
-            lx0 = s["x0"] + k.rule("licon_gate") if s["gate_left"] else \
-                s["x1"] - k.rule("licon_gate") - lic
+            lx0 = s["x0"] + offset if s["gate_left"] else s["x1"] - offset - lic
             s["lx"] = (lx0, lx0 + lic)
             arrays = []
             for i in range(n):
                 y0 = i * (wi + gap)
-                arrays.append(c.cuts("licon", lx0, y0 + enc, lx0 + lic, y0 + wi - enc, lic, lic_sp))
-            y0, y1 = arrays[0][1] - li_end, arrays[-1][3] + li_end
-            s["y"] = (y0, y1)
+                arrays.append(c.cuts("licon", lx0, y0 - bone + enc, lx0 + lic,
+                                     y0 + wi + bone - enc, lic, lic_sp))
+            y0, y1 = arrays[0][1] - cap, arrays[-1][3] + cap
+            if not local:
+                # metal 1 over the whole island, so that a via fits a narrow one
+                y0, y1 = min(y0, -bone), max(y1, top + bone)
             cx = lx0 + lic // 2
-            s["m"] = (cx - 130, cx + 130)
-            c.box("li", lx0, y0, lx0 + lic, y1)
-            c.box("met1", cx - 130, y0, cx + 130, y1)
-            c.cuts("mcon", cx - mc // 2, y0 + k.rule("m1_mcon_enc_end"),
-                   cx + mc // 2, y1 - k.rule("m1_mcon_enc_end"), mc, mc_sp)
+            wide = max(half, _half_for_area(k.rule("m1_area"), y1 - y0, grid))
+            s["y"] = (y0, y1)
+            s["m"] = (cx - wide, cx + wide)
+            c.box("met1", cx - wide, y0, cx + wide, y1)
+            if local:
+                c.box("li", lx0, y0, lx0 + lic, y1)
+                c.cuts("mcon", cx - mc // 2, y0 + k.rule("m1_mcon_enc_end"),
+                       cx + mc // 2, y1 - k.rule("m1_mcon_enc_end"), mc, mc_sp)
             c.cuts("via", cx - via // 2, y0 + k.rule("m1_via_enc_end"),
                    cx + via // 2, y1 - k.rule("m1_via_enc_end"), via, via_sp)
 
         # gate bars
         active = [g for g in gates if g["kind"] == "active"]
         dummies = [g for g in gates if g["kind"] == "dummy"]
-        bar_y = [(top + BAR_LOW, top + BAR_HIGH)]
+        bar_y = [(top + bar_low, top + bar_high)]
         if both:
-            bar_y.append((-BAR_HIGH, -BAR_LOW))
+            bar_y.append((-bar_high, -bar_low))
         endcap = k.rule("poly_endcap")
         for g in active:
-            c.box("poly", g["x0"], -BAR_HIGH if both else -endcap, g["x1"], top + BAR_HIGH)
+            c.box("poly", g["x0"], -bar_high if both else -endcap, g["x1"], top + bar_high)
         for g in dummies:
-            c.box("poly", g["x0"], -endcap, g["x1"], top + BAR_HIGH)
+            c.box("poly", g["x0"], -endcap, g["x1"], top + bar_high)
 
         bars = []
         least_bar = lic + 2 * k.rule("licon_poly_enc")
-        least_strap = max(least_bar, mc + 2 * k.rule("m1_mcon_enc_end"))
+        if local:
+            least_strap = max(least_bar, mc + 2 * k.rule("m1_mcon_enc_end"))
+        else:
+            least_strap = max(least_bar, lic + 2 * k.rule("m1_licon_enc_end"))
+        least_strap = max(least_strap,
+                          2 * _half_for_area(k.rule("m1_area"), bar_high - bar_low - 40, grid))
         ax0, ax1 = active[0]["x0"], active[-1]["x1"]
         if ax1 - ax0 < least_strap:
             grow = (least_strap - (ax1 - ax0) + 9) // 10 * 5
@@ -241,6 +290,9 @@ class MultiFinger:
         for y0, y1 in bar_y:
             bars.append(("active", ax0, y0, ax1, y1))
 
+        # dummy bars, tied to the outer source strip
+        tie = "li" if local else "met1"
+        inset = 0 if local else 20
         left = [g for g in dummies if g["x1"] <= ax0]
         right = [g for g in dummies if g["x0"] >= ax1]
         for side, group, outer in (("left", left, strips[0]), ("right", right, strips[-1])):
@@ -254,43 +306,57 @@ class MultiFinger:
                     bx1 = bx0 + least_bar
             y0, y1 = bar_y[0]
             bars.append(("dummy", bx0, y0, bx1, y1))
-            lx0, lx1 = outer["lx"]
-            c.box("li", lx0, outer["y"][1] - lic, lx1, y1)
-            c.box("li", min(lx0, bx0), y0, max(lx1, bx1), y1)
+            tx0, tx1 = outer["lx"] if local else outer["m"]
+            c.box(tie, tx0, outer["y"][1] - lic, tx1, y1 - inset)
+            c.box(tie, min(tx0, bx0), y0 + inset, max(tx1, bx1), y1 - inset)
 
         npc_boxes = {}
-        pe = k.rule("licon_poly_enc")
+        pe, pe_end = k.rule("licon_poly_enc"), k.rule("licon_poly_enc_end")
         for kind, x0, y0, x1, y1 in bars:
             c.box("poly", x0, y0, x1, y1)
-            ly0, ly1 = y0 + li_end, y1 - li_end
+            ly0, ly1 = y0 + pe_end, y1 - pe_end
             cx0, _, cx1, _ = c.cuts("licon", x0 + pe, ly0, x1 - pe, ly1, lic, lic_sp)
-            nx0 = cx0 - k.rule("npc_licon_enc")
-            nx1 = cx1 + k.rule("npc_licon_enc")
-            key = y0
-            old = npc_boxes.get(key, (nx0, nx1))
-            npc_boxes[key] = (min(old[0], nx0), max(old[1], nx1))
+            if local:
+                nx0 = cx0 - k.rule("npc_licon_enc")
+                nx1 = cx1 + k.rule("npc_licon_enc")
+                old = npc_boxes.get(y0, (nx0, nx1))
+                npc_boxes[y0] = (min(old[0], nx0), max(old[1], nx1))
             if kind == "active":
-                c.box("li", x0, y0, x1, y1)
-                m0, m1 = y0 + 20, y1 - 20
-                c.box("met1", x0, m0, x1, m1)
-                c.cuts("mcon", x0 + k.rule("m1_mcon_enc_end"), ly0,
-                       x1 - k.rule("m1_mcon_enc_end"), ly1, mc, mc_sp)
-        npc_enc = k.rule("npc_licon_enc")
+                if y0 > 0:
+                    c.box("met1", x0, y0 + 20, x1, y0 + 20 + row["gate_metal"])
+                else:
+                    c.box("met1", x0, y1 - 20 - row["gate_metal"], x1, y1 - 20)
+                if local:
+                    c.box("li", x0, y0, x1, y1)
+                    c.cuts("mcon", x0 + k.rule("m1_mcon_enc_end"), ly0,
+                           x1 - k.rule("m1_mcon_enc_end"), ly1, mc, mc_sp)
         for y0, (x0, x1) in npc_boxes.items():
-            c.box("npc", x0, y0 + li_end - npc_enc, x1, y0 + BAR_HIGH - BAR_LOW - li_end + npc_enc)
+            npc_enc = k.rule("npc_licon_enc")
+            c.box("npc", x0, y0 + pe_end - npc_enc, x1, y0 + bar_high - bar_low - pe_end + npc_enc)
 
         # gate strap at both ends
-        gate_y = (top + BAR_LOW + 20, top + BAR_HIGH - 20)
+        gate_y = (top + bar_low + 20, top + bar_high - 20)
         self.gate_bars = [b[1:] for b in bars if b[0] == "active"]
         self.gate_fingers = [(g["x0"], g["x1"]) for g in active]
         self.gate_strap = None
+        self.gate_riser = None
         if both:
-            edge = min(s["m"][0] for s in strips) - 160
+            edge = min(s["m"][0] for s in strips) - row["strap_clear"]
             cx0 = edge - 300
             self.gate_strap = (cx0, edge)
-            c.box("met1", cx0, -BAR_HIGH + 20, edge, top + BAR_HIGH - 20)
-            c.box("met1", cx0, gate_y[0], ax0, gate_y[1])
-            c.box("met1", cx0, -BAR_HIGH + 20, ax0, -BAR_LOW - 20)
+            c.box("met1", cx0, -bar_high + 20, ax0, -bar_low - 20)
+            if local:
+                c.box("met1", cx0, -bar_high + 20, edge, top + bar_high - 20)
+                c.box("met1", cx0, gate_y[0], ax0, gate_y[1])
+            else:
+                # the dummy tie is metal 1 at bar height, so the top run passes above it
+                run = (top + bar_high - 20 + k.rule("m1_space"),
+                       top + bar_high + 240 + k.rule("m1_space"))
+                rise = (ax0, min(ax0 + 300, ax1))
+                self.gate_riser = rise + run
+                c.box("met1", cx0, -bar_high + 20, edge, run[1])
+                c.box("met1", cx0, run[0], rise[1], run[1])
+                c.box("met1", rise[0], gate_y[0], rise[1], run[1])
 
         # metal 2 busses
         dbus = (top + BUS_GAP, top + BUS_GAP + BUS_WIDTH)
@@ -306,9 +372,10 @@ class MultiFinger:
         c.label("met1_label", "G", (ax0 + ax1) // 2, sum(gate_y) // 2)
         self.gate_label = ((ax0 + ax1) // 2, sum(gate_y) // 2)
 
-        # implant
-        imp = k.rule("implant_enc")
-        c.box("nsdm", segments[0][0] - imp, -imp, segments[-1][1] + imp, top + imp)
+        # n implant, where the kit draws one
+        if "nsdm" in k.layers:
+            imp = k.rule("implant_enc")
+            c.box("nsdm", segments[0][0] - imp, -imp, segments[-1][1] + imp, top + imp)
 
         # body tie
         x0, y0, x1, y1 = c.bbox()
@@ -319,27 +386,55 @@ class MultiFinger:
         self.canvas = c
         return c
 
-    def _tap(self, c, x0, y0, x1, y1, horizontal, trim=0):
-        """One tap bar with licons, li, mcons and metal 1 along its length."""
+    def _bone_grow(self):
+        """Activ added on each side of a dog-bone strip, up to the contacted width."""
+        if not self.dogbone:
+            return 0
+        grid = self.kit.rule("grid")
+        return -(-(self.kit.rule("contact_island") - self.island_nm) // (2 * grid)) * grid
+
+    def _bones(self, c, strips, gates, top):
+        """Widened Activ of every strip of a dog-bone row, held back from the gates."""
         k = self.kit
-        lic, mc = k.rule("licon"), k.rule("mcon")
+        step = k.row["bone_step"]
+        n, wi, gap = self.islands, self.island_nm, self.island_gap
+        grow = self._bone_grow()
+        for s in strips:
+            x0 = s["x0"] + (step if s["gate_left"] else 0)
+            x1 = s["x1"] - (step if self._gate_right(s, gates) else 0)
+            for i in range(n):
+                y0 = i * (wi + gap)
+                c.box("diff", x0, y0 - grow, x1, y0 + wi + grow)
+
+    @staticmethod
+    def _gate_right(strip, gates):
+        return any(g["x0"] == strip["x1"] for g in gates)
+
+    def _tap(self, c, x0, y0, x1, y1, horizontal, trim=0):
+        """One tap bar with contacts and metal 1 along its length."""
+        k = self.kit
+        lic = k.rule("licon")
         imp = k.rule("implant_enc")
         c.box("tap", x0, y0, x1, y1)
         c.box("psdm", x0 - imp, y0 - imp, x1 + imp, y1 + imp)
         tap_enc = k.rule("licon_tap_enc")
         inset = 40
-        c.box("li", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
         c.box("met1", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+        if k.local:
+            c.box("li", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+        mc = k.rule("mcon") if k.local else 0
         if horizontal:
             c.cuts("licon", x0 + tap_enc, y0 + tap_enc, x1 - tap_enc, y1 - tap_enc,
                    lic, k.rule("licon_space"))
-            c.cuts("mcon", x0 + inset + 60, y0 + tap_enc, x1 - inset - 60, y1 - tap_enc,
-                   mc, k.rule("mcon_space"))
+            if k.local:
+                c.cuts("mcon", x0 + inset + 60, y0 + tap_enc, x1 - inset - 60, y1 - tap_enc,
+                       mc, k.rule("mcon_space"))
         else:
             c.cuts("licon", x0 + tap_enc, y0 + trim + tap_enc + lic, x1 - tap_enc,
                    y1 - trim - tap_enc - lic, lic, k.rule("licon_space"))
-            c.cuts("mcon", x0 + tap_enc, y0 + trim + tap_enc + mc + 20, x1 - tap_enc,
-                   y1 - trim - tap_enc - mc - 20, mc, k.rule("mcon_space"))
+            if k.local:
+                c.cuts("mcon", x0 + tap_enc, y0 + trim + tap_enc + mc + 20, x1 - tap_enc,
+                       y1 - trim - tap_enc - mc - 20, mc, k.rule("mcon_space"))
 
     def _ring(self, c, x0, y0, x1, y1):
         w = RING_WIDTH
@@ -359,12 +454,19 @@ class MultiFinger:
     # ------------------------------------------------------------------------
 
     def spice(self):
+        k = self.kit
         w = self.island_nm / 1000
-        return (f"* {self.name}: {self.nf} fingers of {self.wf:g} um, {self.islands} island(s) each\n"
+        head = (f"* {self.name}: {self.nf} fingers of {self.wf:g} um, {self.islands} island(s) each\n"
                 f"* generated by shrubcell (python3 -m shrubcell.build), do not edit\n"
-                f".subckt {self.name} D G S B\n"
-                f"XM0 D G S B {self.kit.nmos} W={w:g} L={self.l:g} nf=1 m={self.devices}\n"
-                f".ends {self.name}\n")
+                f".subckt {self.name} D G S B\n")
+        if k.finger_param:
+            # one line per island row, the group's total width over nf fingers
+            lines = "".join(f"XM{i} D G S B {k.nmos} w={w * self.nf:g}u l={self.l:g}u "
+                            f"{k.finger_param}={self.nf}\n" for i in range(self.islands))
+        else:
+            # binned models pick the bin by W, so every finger island is one device
+            lines = f"XM0 D G S B {k.nmos} W={w:g} L={self.l:g} nf=1 m={self.devices}\n"
+        return head + lines + f".ends {self.name}\n"
 
     @property
     def devices(self):
