@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import importlib
 
 import klayout.db as db
 
 from shrubcell import KitError
-from shrubcell.kits import sky130 as kit_sky130
-from shrubcell.primitives import mos
 from shrubcell.study.network import mean_resistance
 
 # Distributed channel poly: one contacted end, two contacted ends
@@ -59,24 +58,36 @@ def _node(prefix, value):
 
 
 def _bar(resistors, device, canvas, bar, name, values):
-    """Metal 1, mcons, li, licons and poly of one gate bar; returns the nodes
-    where the fingers leave the bar, by finger centre."""
+    """Metal 1, its cuts down to poly (SKY130 mcons, li and licons, SG13G2
+    Cont) and the poly of one gate bar; returns the nodes where the fingers
+    leave the bar, by finger centre."""
     x0, y0, x1, y1 = bar
     sheet, cut = values.sheet, values.cut
-    licons, mcons = _cuts(canvas, "licon", bar), _cuts(canvas, "mcon", bar)
-    if not licons or not mcons:
-        raise KitError(f"{device.name}: a gate bar holds no licon or no mcon")
-    licon_x, mcon_x = _columns(licons), _columns(mcons)
+    licons = _cuts(canvas, "licon", bar)
+    if not licons:
+        raise KitError(f"{device.name}: a gate bar holds no contact")
+    licon_x = _columns(licons)
     fingers = [(a + b) // 2 for a, b in device.gate_fingers]
     ends = [x0, x1, device.gate_label[0]]
 
-    _chain(resistors, f"{name}.m1.", list(mcon_x) + ends, sheet["met1"], y1 - y0 - 40)
-    _chain(resistors, f"{name}.li.", list(mcon_x) + list(licon_x), sheet["li"], y1 - y0)
+    # SKY130 li between metal 1 and the licons; SG13G2 Cont straight to metal 1
+    if device.kit.local:
+        mcons = _cuts(canvas, "mcon", bar)
+        if not mcons:
+            raise KitError(f"{device.name}: a gate bar holds no mcon")
+        mcon_x = _columns(mcons)
+        _chain(resistors, f"{name}.m1.", list(mcon_x) + ends, sheet["met1"], device.kit.row["gate_metal"])
+        _chain(resistors, f"{name}.li.", list(mcon_x) + list(licon_x), sheet["li"], y1 - y0)
+        for x, count in mcon_x.items():
+            resistors.append((_node(f"{name}.m1.", x), _node(f"{name}.li.", x),
+                              cut["mcon"] / count))
+        upper = "li"
+    else:
+        _chain(resistors, f"{name}.m1.", list(licon_x) + ends, sheet["met1"], device.kit.row["gate_metal"])
+        upper = "m1"
     _chain(resistors, f"{name}.po.", list(licon_x) + fingers, sheet["poly"], y1 - y0)
-    for x, count in mcon_x.items():
-        resistors.append((_node(f"{name}.m1.", x), _node(f"{name}.li.", x), cut["mcon"] / count))
     for x, count in licon_x.items():
-        resistors.append((_node(f"{name}.li.", x), _node(f"{name}.po.", x),
+        resistors.append((_node(f"{name}.{upper}.", x), _node(f"{name}.po.", x),
                           cut["licon_poly"] / count))
 
     # Magic takes a bar longer than it is tall as a lateral conductor that the
@@ -106,7 +117,7 @@ def _network(device, values):
     sheet = values.sheet
     l_nm = device.l_nm
     n, wi = device.islands, device.island_nm
-    gap = device.kit.rule("difftap_space")
+    gap = device.island_gap
     top = n * wi + (n - 1) * gap
 
     access = []
@@ -123,13 +134,21 @@ def _network(device, values):
         for i, bar in enumerate(bars):
             run = bar[0] - middle
             access.append((_node(f"bar{i}.m1.", bar[0]), f"strap{i}",
-                           sheet["met1"] * run / (bar[3] - bar[1] - 40)))
-        rise = (bars[0][1] + bars[0][3]) / 2 - (bars[1][1] + bars[1][3]) / 2
+                           sheet["met1"] * run / device.kit.row["gate_metal"]))
+        upper = (bars[0][1] + bars[0][3]) / 2
+        if device.gate_riser:
+            # SG13G2: the top run passes above the dummy tie and drops onto the bar
+            rx0, rx1, ry0, ry1 = device.gate_riser
+            access[-2] = (_node("bar0.m1.", bars[0][0]), "strap0",
+                          sheet["met1"] * ((rx0 + rx1) / 2 - middle) / (ry1 - ry0) +
+                          sheet["met1"] * ((ry0 + ry1) / 2 - upper) / (rx1 - rx0))
+            upper = (ry0 + ry1) / 2
+        rise = upper - (bars[1][1] + bars[1][3]) / 2
         access.append(("strap0", "strap1", sheet["met1"] * rise / strap))
 
     # finger poly from each bar to the nearest island edge
     chains, edges = [], []
-    stub = mos.BAR_LOW
+    stub = device.kit.row["bar_low"]
     for a, b in device.gate_fingers:
         x = (a + b) // 2
         head, foot = _node(f"f{x}.y", top), _node(f"f{x}.y", 0)
@@ -155,7 +174,7 @@ def distributed(device, values):
     """Channel and gap poly of one finger for equal current per unit of width."""
     sheet = values.sheet["poly"]
     n, wi, l_nm = device.islands, device.island_nm, device.l_nm
-    gap = device.kit.rule("difftap_space")
+    gap = device.island_gap
     both = device.gate_ends == "both"
     k = K_BOTH if both else K_ONE
     total = n * sheet * wi / (k * l_nm)
@@ -169,11 +188,9 @@ def estimate(device, res="typ", extracted_res="typ"):
     """Both gate resistance figures of a drawn device. The lumped figure uses the
     resistances that the extraction used (`extracted_res`), the layout figure
     those of the corner (`res`)."""
-    if device.kit.name != "sky130":
-        raise KitError(f"the gate resistance estimate is written for sky130 only, "
-                       f"not {device.kit.name}")
-    lumped = kit_sky130.resistances(extracted_res)
-    corner = kit_sky130.resistances(res)
+    table = importlib.import_module(f"shrubcell.kits.{device.kit.name}")
+    lumped = table.resistances(extracted_res)
+    corner = table.resistances(res)
 
     access, chains, _ = _network(device, lumped)
     resistors = access + [r for chain, _ in chains for r in chain]

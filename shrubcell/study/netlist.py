@@ -8,7 +8,10 @@ import re
 
 from shrubcell.study import StudyError
 
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$",
+                    re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,9 +49,12 @@ def in_net(node, port):
 
 
 def _value(text, where):
-    if not NUMBER.match(text):
+    """A SPICE number, with its scale suffix where it has one (Magic writes 0.38p on SG13G2)."""
+    match = NUMBER.match(text)
+    if not match:
         raise StudyError(f"{where}: {text!r} is not a number")
-    return float(text)
+    suffix = (match.group(2) or "").lower()
+    return float(match.group(1)) * SCALE.get(suffix, 1.0)
 
 
 def _lines(text):
