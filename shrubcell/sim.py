@@ -13,7 +13,16 @@ from shrubcell import kits
 # Kit settings as the kit's spinit gives them; one thread per run
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-LIBRARY = {"sky130": ("sky130A", "libs.tech", "combined", "sky130.lib.spice")}
+LIBRARY = {"sky130": ("sky130A", "libs.tech", "combined", "sky130.lib.spice"),
+           "sg13g2": ("ihp-sg13g2", "libs.tech", "ngspice", "models", "cornerMOSlv.lib")}
+
+# Section of the library for a process corner
+SECTION = {"sky130": "{process}", "sg13g2": "mos_{process}"}
+
+# Compiled Verilog-A models that the kit's own spiceinit loads; SG13G2 needs
+# them for every corner library that signoff's header names
+OSDI = {"sg13g2": (("ihp-sg13g2", "libs.tech", "ngspice", "osdi"),
+                   ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))}
 
 # Output that means the run is not to be trusted
 ERRORS = re.compile(r"^\s*error\b|could not find a valid modelname|fatal|"
@@ -43,6 +52,31 @@ def library(kit="sky130"):
     return path
 
 
+def lib_line(kit, process):
+    """The .lib line of the kit's MOS library at one process corner."""
+    if kit not in SECTION:
+        raise SimError(f"no ngspice library is known for kit {kit!r}")
+    return f".lib {library(kit)} {SECTION[kit].format(process=process)}"
+
+
+def spiceinit(kit="sky130"):
+    """The run folder's .spiceinit: kit settings, one thread, the kit's compiled models."""
+    if kit not in LIBRARY:
+        raise SimError(f"no ngspice set-up is known for kit {kit!r}")
+    lines = [SPICEINIT]
+    if kit in OSDI:
+        parts, files = OSDI[kit]
+        try:
+            folder = kits.pdk_root().joinpath(*parts)
+        except kits.KitError as error:
+            raise SimError(str(error)) from error
+        for name in files:
+            if not (folder / name).is_file():
+                raise SimError(f"the {kit} compiled model {folder / name} is missing")
+            lines.append(f"osdi {folder / name}\n")
+    return "".join(lines)
+
+
 def parse(text, names):
     """Figures printed as 'name = value'; every name must appear once."""
     for match in ERRORS.finditer(text):
@@ -59,14 +93,14 @@ def parse(text, names):
     return {name: found[name] for name in names}
 
 
-def run(deck, folder, names):
+def run(deck, folder, names, kit="sky130"):
     """Runs `deck` in batch in its own folder and returns the named figures."""
     exe = shutil.which("ngspice")
     if exe is None:
         raise SimError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
     (folder / "deck.cir").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:

@@ -14,8 +14,6 @@ from spicelib import RawRead
 from shrubcell import KitError, LayoutError, rg, sim
 from shrubcell.study import StudyError, netlist, network, yparam
 
-KIT = "sky130"
-
 # Bias and sweeps
 VDS_V        = 1.0
 VGS_STEP_V   = 0.01
@@ -30,11 +28,21 @@ NOISE_HZ     = 10e6
 # flat peak; gm there may fall short of the peak by this fraction at most
 PEAK_SHORTFALL = 1e-3
 
-# The SKY130 nfet_01v8 is a subcircuit around one BSIM4 instance of this name
-INNER = {"sky130_fd_pr__nfet_01v8": "msky130_fd_pr__nfet_01v8"}
+# Each kit's nMOS is a subcircuit around one compact-model instance: BSIM4 on
+# SKY130, PSP 103 through OSDI on SG13G2. PSP splits the channel thermal noise
+# into a part apart from the induced gate noise (idid) and the correlated part
+# that it reports through its noise node (igig); their powers add up to the
+# model's sid. PSP also holds a series gate resistance RINT / (W L), which the
+# Y parameters include and which is added to the layout Rg in fMAX and Rn.
+DEVICES = {
+    "sky130": {"model": "sky130_fd_pr__nfet_01v8", "inner": "m.xdut.{x}.msky130_fd_pr__nfet_01v8",
+               "noise": ("onoise.{inner}.id",), "gate_resistance": False},
+    "sg13g2": {"model": "sg13_lv_nmos", "inner": "n.xdut.{x}.nsg13_lv_nmos",
+               "noise": ("onoise_{inner}_idid", "onoise_{inner}_igig"), "gate_resistance": True},
+}
 
-# The model has rgatemod = 0, trnqsmod = 0 and acnqsmod = 0 in every bin, so
-# it holds no intrinsic input resistance
+# Neither model runs non-quasi-static here (SKY130 trnqsmod = acnqsmod = 0,
+# SG13G2 rfmode = 0), so no intrinsic input resistance enters equation (2)
 RI_OHM = 0.0
 
 ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD",
@@ -42,7 +50,7 @@ ENVIRONMENT = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"
 
 FIGURES = ("gm_ms", "cgg_ff", "cgd_ff", "gds_ms", "ft_eq1_ghz", "ft_sim_ghz", "ft_error_pct",
            "fmax_ghz", "rn_ohm", "gamma", "gd0_ms", "vgs_v", "vgt_v", "id_ma",
-           "rg_layout_ohm", "rs_ohm", "vgs_at_vdd")
+           "rg_layout_ohm", "rg_model_ohm", "rs_ohm", "vgs_at_vdd")
 
 # Hsense turns the drain port current into the voltage that .noise reads. The
 # last noise argument keeps every generator's own contribution, so that the
@@ -72,6 +80,9 @@ let vth = 0
 {vth_lines}
 let vth = vth / {count}
 echo "vth_v = $&vth"
+let grg = 0
+{rg_lines}
+echo "model_gate_s = $&grg"
 dc Vd {gd0_low} {gd0_high} {gd0_step}
 write gd0.raw v(d) i(vd)
 ac dec {per_dec} {ac_start} {ac_stop}
@@ -113,11 +124,23 @@ class Raw:
             raise StudyError(f"{self.path} holds no trace {name}") from error
 
 
-def _instance(device):
-    if device.model not in INNER:
+def _kit(kit):
+    if kit not in DEVICES:
+        raise StudyError(f"the bench knows no device of kit {kit!r}")
+    return DEVICES[kit]
+
+
+def _instance(device, kit):
+    table = _kit(kit)
+    if device.model != table["model"]:
         raise StudyError(f"device {device.name} is a {device.model}, which the bench "
-                         "cannot reach inside")
-    return f"m.xdut.{device.name.lower()}.{INNER[device.model]}"
+                         f"cannot reach inside on {kit}")
+    return table["inner"].format(x=device.name.lower())
+
+
+def _noise_vectors(device, kit):
+    inner = _instance(device, kit)
+    return [name.format(inner=inner) for name in _kit(kit)["noise"]]
 
 
 # ----------------------------------------------------------------------------
@@ -136,23 +159,26 @@ def bias_gm(vgs, id_a, vgs_bias):
     return gm_bias
 
 
-def deck(cell, netlist_path, header_path, vdd, devices, ports):
+def deck(cell, netlist_path, header_path, vdd, devices, ports, kit="sky130"):
     """The one ngspice deck of the bench."""
     wiring = {"D": "d", "G": "g", "S": "0", "B": "0"}
     if sorted(ports) != sorted(wiring):
         raise StudyError(f"{cell} has ports {' '.join(ports)}, not D G S B")
-    vth_lines = "\n".join(f"let vth = vth + @{_instance(d)}[vth]" for d in devices)
-    noise_vectors = " ".join(f"onoise.{_instance(d)}.id" for d in devices)
+    vth_lines = "\n".join(f"let vth = vth + @{_instance(d, kit)}[vth]" for d in devices)
+    rg_lines = "\n".join(f"let grg = grg + 1 / @{_instance(d, kit)}[rg]" for d in devices) \
+        if _kit(kit)["gate_resistance"] else ""
+    noise_vectors = " ".join(v for d in devices for v in _noise_vectors(d, kit))
     return DECK.format(cell=cell, header=pathlib.Path(header_path).resolve(),
                        netlist=pathlib.Path(netlist_path).resolve(),
                        nodes=" ".join(wiring[p] for p in ports), vds=VDS_V, vdd=vdd,
                        vgs_step=VGS_STEP_V, vth_lines=vth_lines, count=len(devices),
+                       rg_lines=rg_lines,
                        gd0_low=-GD0_SPAN_V, gd0_high=GD0_SPAN_V, gd0_step=GD0_STEP_V,
                        per_dec=AC_PER_DEC, ac_start=AC_START_HZ, ac_stop=AC_STOP_HZ,
                        noise_hz=NOISE_HZ, noise_vectors=noise_vectors)
 
 
-def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm):
+def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm, kit="sky130"):
     """Runs the bench on one extracted cell and returns its figures."""
     for name, path in (("netlist", netlist_path), ("header", header_path)):
         if not pathlib.Path(path).is_file():
@@ -163,8 +189,9 @@ def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm
     devices = network.channel_devices(extracted)
     folder = pathlib.Path(folder)
 
-    text = deck(cell, netlist_path, header_path, vdd, devices, extracted.ports)
-    printed = sim.run(text, folder, ["vgs_bias_v", "vth_v"])
+    text = deck(cell, netlist_path, header_path, vdd, devices, extracted.ports, kit)
+    printed = sim.run(text, folder, ["vgs_bias_v", "vth_v", "model_gate_s"], kit)
+    rg_model = _model_gate(printed["model_gate_s"], kit)
 
     # gm peak and VGS - VTH, VTH being the mean model vth of the channel devices
     dc = Raw(folder, "dc.raw")
@@ -196,10 +223,11 @@ def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm
         raise StudyError(f"{noise.path} holds no noise spectrum")
     s_id = 0.0
     for device in devices:
-        density = noise.wave(f"onoise.{_instance(device)}.id")
-        if density.size != 1:
-            raise StudyError(f"noise.raw has {density.size} points, not one")
-        s_id += float(density.real[0]) ** 2
+        for vector in _noise_vectors(device, kit):
+            density = noise.wave(vector)
+            if density.size != 1:
+                raise StudyError(f"noise.raw has {density.size} points, not one")
+            s_id += float(density.real[0]) ** 2
     gamma = yparam.gamma(s_id, gd0, temp_c)
 
     return {
@@ -210,15 +238,16 @@ def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm
         "ft_eq1_ghz":    ft_model / 1e9,
         "ft_sim_ghz":    ft_sim / 1e9,
         "ft_error_pct":  yparam.ft_error_pct(ft_model, ft_sim),
-        "fmax_ghz":      yparam.fmax_eq2(ft_model, rg_ohm, small["gds"], small["cgd"],
-                                         rs_ohm, RI_OHM) / 1e9,
-        "rn_ohm":        yparam.rn_eq5(rg_ohm, gamma, gd0, small["gm"]),
+        "fmax_ghz":      yparam.fmax_eq2(ft_model, rg_ohm + rg_model, small["gds"],
+                                         small["cgd"], rs_ohm, RI_OHM) / 1e9,
+        "rn_ohm":        yparam.rn_eq5(rg_ohm + rg_model, gamma, gd0, small["gm"]),
         "gamma":         gamma,
         "gd0_ms":        gd0 * 1e3,
         "vgs_v":         vgs_bias,
         "vgt_v":         vgs_bias - printed["vth_v"],
         "id_ma":         id_bias * 1e3,
         "rg_layout_ohm": rg_ohm,
+        "rg_model_ohm":  rg_model,
         "rs_ohm":        rs_ohm,
         "gm_dc_ms":      gm_bias * 1e3,
         # 1 where gm still rises at the supply and the gate sits at VDD
@@ -226,7 +255,18 @@ def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm
     }
 
 
-def bench(cell, rg_ohm=None, environ=None):
+def _model_gate(conductance, kit):
+    """The model's own gate resistance of all channel devices in parallel, ohm."""
+    if not _kit(kit)["gate_resistance"]:
+        if conductance != 0:
+            raise StudyError(f"a {kit} device reported a model gate resistance")
+        return 0.0
+    if not (math.isfinite(conductance) and conductance > 0):
+        raise StudyError(f"the model gate conductance {conductance:g} S is not positive")
+    return 1.0 / conductance
+
+
+def bench(cell, rg_ohm=None, environ=None, kit="sky130"):
     """The bench as signoff runs it, from the SIGNOFF_* settings; `rg_ohm` stands
     in for the layout gate resistance of a cell outside the sweep."""
     environ = os.environ if environ is None else environ
@@ -244,9 +284,10 @@ def bench(cell, rg_ohm=None, environ=None):
     path = environ["SIGNOFF_NETLIST"]
     rs_ohm = network.port_resistance(netlist.read(path, cell), "S")
     if rg_ohm is None:
-        rg_ohm = rg.for_cell(cell, kit=KIT, res=environ["SIGNOFF_RES"]).layout_ohm
+        rg_ohm = rg.for_cell(cell, kit=kit, res=environ["SIGNOFF_RES"]).layout_ohm
     folder = pathlib.Path(environ["SIGNOFF_DIR"]) / "rf"
-    return measure(cell, path, environ["SIGNOFF_HEADER"], folder, vdd, temp_c, rg_ohm, rs_ohm)
+    return measure(cell, path, environ["SIGNOFF_HEADER"], folder, vdd, temp_c, rg_ohm, rs_ohm,
+                   kit)
 
 
 def report(figures):
@@ -258,9 +299,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m shrubcell.study.rf_bench",
                                      description="rf_<cell> bench of the layout-dependence study")
     parser.add_argument("cell")
+    parser.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
     try:
-        figures = bench(args.cell)
+        figures = bench(args.cell, kit=args.kit)
     except (StudyError, sim.SimError, KitError, LayoutError, OSError) as error:
         corner = os.environ.get("SIGNOFF_CORNER", "?")
         print(f"rf_{args.cell} at {corner}: {error}", file=sys.stderr)

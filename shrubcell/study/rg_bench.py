@@ -7,23 +7,31 @@ import os
 import sys
 
 from shrubcell import KitError, LayoutError, rg
+from shrubcell.extract import ExtractError, gate
 from shrubcell.study import StudyError, netlist, network
 
+GDS = "build/{kit}/gds/{cell}.gds"
 
-def measure(cell, path, res="typ", kit="sky130"):
-    """Figures of one cell from its rc-extracted netlist."""
+
+def measure(cell, path, res="typ", kit="sky130", gds=None):
+    """Figures of one cell from its rc-extracted netlist, and of its gate net
+    extracted from the GDS by the own extraction (rg_own_ohm). Magic's SG13G2
+    extraction gives GatPoly no resistance, where the own one stands in."""
     extracted = netlist.read(path, cell)
     ext = network.port_resistance(extracted, "G")
     rs = network.port_resistance(extracted, "S")
-    # Magic extracts with its nominal values at every corner
+    # Magic extracts with its nominal values at every corner, and so does the own extraction
     estimate = rg.for_cell(cell, kit=kit, res=res, extracted_res="typ")
+    own = gate.extract(gds or GDS.format(kit=kit, cell=cell), kit, res="typ").rg_ohm
     return {
-        "rg_ext_ohm":    ext,
-        "rg_est_ohm":    estimate.est_ohm,
-        "rg_layout_ohm": estimate.layout_ohm,
-        "rg_error_pct":  100.0 * abs(estimate.est_ohm - ext) / ext,
-        "rg_access_ohm": estimate.access_ohm,
-        "rs_ext_ohm":    rs,
+        "rg_ext_ohm":        ext,
+        "rg_own_ohm":        own,
+        "rg_est_ohm":        estimate.est_ohm,
+        "rg_layout_ohm":     estimate.layout_ohm,
+        "rg_error_pct":      100.0 * abs(estimate.est_ohm - ext) / ext,
+        "rg_own_error_pct":  100.0 * abs(estimate.est_ohm - own) / own,
+        "rg_access_ohm":     estimate.access_ohm,
+        "rs_ext_ohm":        rs,
     }
 
 
@@ -38,11 +46,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m shrubcell.study.rg_bench")
     parser.add_argument("cell")
     parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--gds", help=f"drawn cell (default {GDS})")
     args = parser.parse_args(argv)
     try:
         figures = measure(args.cell, _environment("SIGNOFF_NETLIST"),
-                          res=_environment("SIGNOFF_RES"), kit=args.kit)
-    except (StudyError, KitError, LayoutError) as error:
+                          res=_environment("SIGNOFF_RES"), kit=args.kit, gds=args.gds)
+    except (StudyError, KitError, LayoutError, ExtractError) as error:
         print(f"rg_bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
