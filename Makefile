@@ -4,20 +4,21 @@
 
 PYTHON ?= python3
 KIT    ?= sky130
-KITS   := sky130
+KITS   := sky130 sg13g2
 BUILD  ?= build
 
-# own split: make split WF=3 NF=20 [L= ISLANDS= GATE_ENDS= DUMMIES= RING=no NAME=]
+# own split: make split WF=3 NF=20 [KIT= L= ISLANDS= GATE_ENDS= DUMMIES= RING=no DOGBONE=yes NAME=]
 SPLIT_ARGS = --wf $(WF) --nf $(NF) $(if $(L),--l $(L)) $(if $(ISLANDS),--islands $(ISLANDS)) \
              $(if $(GATE_ENDS),--gate-ends $(GATE_ENDS)) $(if $(DUMMIES),--dummies $(DUMMIES)) \
-             $(if $(filter no,$(RING)),--no-ring) $(if $(NAME),--name $(NAME))
+             $(if $(filter no,$(RING)),--no-ring) $(if $(filter yes,$(DOGBONE)),--dogbone) \
+             $(if $(NAME),--name $(NAME))
 
 .PHONY: study sweep all install test split attempts plots clean
 
 # default: the study on the default kit, whole sign-off run, then its table
 study: sweep
 	signoff run signoff/mos_$(KIT).toml
-	$(PYTHON) -m shrubcell.study.report --run $(BUILD)/signoff/mos_$(KIT)
+	$(PYTHON) -m shrubcell.study.report --kit $(KIT) --run $(BUILD)/signoff/mos_$(KIT)
 
 sweep: install
 	$(PYTHON) -m shrubcell.build --kit $(KIT) --out $(BUILD)
@@ -55,16 +56,18 @@ split: install
 	signoff run $$config --only drc,lvs,pex; \
 	signoff extract $$config
 
-# od8 and od16 attempts, outside CI; the DRC run fails by design
+# od8 and od16 attempts of one kit, outside CI; the DRC run fails by design
+ATTEMPT_CHECKS_sky130 = drc,lvs
+ATTEMPT_CHECKS_sg13g2 = drc,lvs,pex
 attempts: install
-	$(PYTHON) benches/sky130/od_models.py
-	$(PYTHON) benches/sky130/od_attempts.py
-	signoff run $(BUILD)/attempts/attempts.toml --only drc,lvs
+	$(PYTHON) benches/$(KIT)/od_models.py
+	$(PYTHON) benches/$(KIT)/od_attempts.py
+	signoff run $(BUILD)/attempts/$(KIT)/attempts.toml --only $(ATTEMPT_CHECKS_$(KIT))
 
 # study figures and plots for the datasheet, from a committed tree after make study
 plots:
 	$(if $(DATE),,$(error make plots needs DATE, the date of the signoff run))
-	$(PYTHON) -m shrubcell.study.report --run $(BUILD)/signoff/mos_$(KIT) \
+	$(PYTHON) -m shrubcell.study.report --kit $(KIT) --run $(BUILD)/signoff/mos_$(KIT) \
 	    --csv doc/study/figures_$(KIT).csv --date $(DATE)
 	$(PYTHON) doc/study/plots.py doc/study/figures_$(KIT).csv
 

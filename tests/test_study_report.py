@@ -8,14 +8,14 @@ import pytest
 
 from shrubcell.study import StudyError, report
 
-RG = {"rg_ext_ohm": 17.08, "rg_est_ohm": 16.81, "rg_layout_ohm": 13.46}
+RG = {"rg_ext_ohm": 17.08, "rg_own_ohm": 17.23, "rg_est_ohm": 16.81, "rg_layout_ohm": 13.46}
 RF = {"gm_ms": 40.0, "cgg_ff": 120.0, "cgd_ff": 30.0, "ft_eq1_ghz": 55.0, "ft_sim_ghz": 54.0,
-      "fmax_ghz": 90.0, "rn_ohm": 30.0, "gamma": 1.1}
+      "fmax_ghz": 90.0, "rn_ohm": 30.0, "gamma": 1.1, "rg_model_ohm": 0.0}
 
 
-def write_run(root, skip=None, rf=RF):
+def write_run(root, skip=None, rf=RF, cells=report.STUDY_CELLS):
     (root / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
-    for cell in report.STUDY_CELLS:
+    for cell in cells:
         for corner in report.CORNERS:
             for bench, figures in (("rg", RG), ("rf", rf)):
                 folder = root / "spec" / f"{bench}_{cell}" / corner
@@ -33,6 +33,19 @@ def test_table_from_logs(tmp_path):
     assert table["od4", "ss_hot"]["fmax_ghz"] == 90.0
     text = report.format_table(table, "tt")
     assert "w05n128" in text and "17.08" in text
+
+
+def test_sg13g2_table_holds_the_island_twins(tmp_path):
+    cells = report.STUDY["sg13g2"]
+    table, _ = report.collect(write_run(tmp_path, cells=cells), cells)
+    text = report.format_table(table, "ff_cold", cells)
+    assert "od5" in text and "od8" in text and "Rg own" in text
+
+
+def test_sg13g2_run_without_od8_fails(tmp_path):
+    write_run(tmp_path, cells=report.STUDY["sky130"])
+    with pytest.raises(StudyError, match="missing"):
+        report.collect(tmp_path, report.STUDY["sg13g2"])
 
 
 def test_missing_log_fails(tmp_path):

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # od_attempts.py      Drawing attempts for od8 and od16 on SKY130
 # ----------------------------------------------------------------------------
-"""Writes the straight and dog-bone attempts into build/attempts/ with a
+"""Writes the straight and dog-bone attempts into build/attempts/sky130/ with a
 scratch configuration for `signoff run ... --only drc,lvs`."""
 
 import dataclasses
@@ -13,7 +13,7 @@ import klayout.db as db
 from shrubcell import LayoutError, kits
 from shrubcell.primitives.mos import MultiFinger
 
-OUT = pathlib.Path("build/attempts")
+OUT = pathlib.Path("build/attempts/sky130")
 CONTACTED = 420                      # island width that holds a licon and meets difftap.2
 
 CONFIG = """\
@@ -23,8 +23,8 @@ name    = "mos_sky130-attempts"
 
 [library]
 cells      = [{cells}]
-layout     = "build/attempts/{{cell}}.gds"
-schematic  = "build/attempts/{{cell}}.spice"
+layout     = "build/attempts/sky130/{{cell}}.gds"
+schematic  = "build/attempts/sky130/{{cell}}.spice"
 parasitics = "c"
 """
 

@@ -10,7 +10,7 @@ import sys
 
 from shrubcell import sim
 
-OUT = pathlib.Path("build/attempts/models")
+OUT = pathlib.Path("build/attempts/sky130/models")
 WIDTHS = (0.5, 0.42, 0.36, 0.25, 0.125)   # od4, difftap.2 least, between, od8, od16
 
 DECK = """* one finger of W = {w} um, L = 0.15 um, written by benches/sky130/od_models.py

@@ -13,7 +13,10 @@ import matplotlib.pyplot as plt
 
 CORNERS = (("tt", "o-"), ("ss_hot", "s--"), ("ff_cold", "^:"))
 WF_SERIES = (("w2n32", 2.0, 32), ("w1n64", 1.0, 64), ("w05n128", 0.5, 128))
-OD_SERIES = (("w2n32", 1), ("od2", 2), ("od4", 4))
+OD_SERIES = {
+    "sky130": (("w2n32", 1), ("od2", 2), ("od4", 4)),
+    "sg13g2": (("w2n32", 1), ("od2", 2), ("od4", 4), ("od5", 5), ("od8", 8)),
+}
 
 
 def read(path):
@@ -85,7 +88,8 @@ def main(argv):
 
     # Rg against finger width
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    axis.plot(widths, column("rg_ext_ohm", "tt"), "o-", label="extracted, centre-lumped")
+    axis.plot(widths, column("rg_ext_ohm", "tt"), "o-", label="extracted by Magic, centre-lumped")
+    axis.plot(widths, column("rg_own_ohm", "tt"), "s-.", label="own extraction, centre-lumped")
     for corner, style in CORNERS:
         axis.plot(widths, column("rg_layout_ohm", corner), style.replace("o", "D"),
                   label=f"layout, distributed, {corner}")
@@ -94,16 +98,19 @@ def main(argv):
 
     # fT, fMAX and Rg against island count
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2))
-    islands = [n for _, n in OD_SERIES]
+    series = OD_SERIES[kit]
+    islands = [n for _, n in series]
     panels = (("ft_eq1_ghz", "fT (GHz)"), ("fmax_ghz", "fMAX (GHz)"))
     for axis, (name, label) in zip(axes, panels):
         for corner, style in CORNERS:
-            axis.plot(islands, [figures[c, corner][name] for c, _ in OD_SERIES], style,
+            axis.plot(islands, [figures[c, corner][name] for c, _ in series], style,
                       label=corner)
         axis.set_ylabel(label)
-    axes[2].plot(islands, [figures[c, "tt"]["rg_ext_ohm"] for c, _ in OD_SERIES], "o-",
-                 label="extracted")
-    axes[2].plot(islands, [figures[c, "tt"]["rg_layout_ohm"] for c, _ in OD_SERIES], "D--",
+    axes[2].plot(islands, [figures[c, "tt"]["rg_ext_ohm"] for c, _ in series], "o-",
+                 label="extracted, Magic")
+    axes[2].plot(islands, [figures[c, "tt"]["rg_own_ohm"] for c, _ in series], "s-.",
+                 label="extracted, own")
+    axes[2].plot(islands, [figures[c, "tt"]["rg_layout_ohm"] for c, _ in series], "D--",
                  label="layout, tt")
     axes[2].set_ylabel("Rg (ohm)")
     for axis in axes:

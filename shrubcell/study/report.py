@@ -19,8 +19,10 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 # (figure, bench, heading, format)
 COLUMNS = (
     ("rg_ext_ohm",    "rg", "Rg ext",    "{:.2f}"),
+    ("rg_own_ohm",    "rg", "Rg own",    "{:.2f}"),
     ("rg_est_ohm",    "rg", "Rg est",    "{:.2f}"),
     ("rg_layout_ohm", "rg", "Rg layout", "{:.2f}"),
+    ("rg_model_ohm",  "rf", "Rg model",  "{:.2f}"),
     ("gm_ms",         "rf", "gm mS",     "{:.2f}"),
     ("cgg_ff",        "rf", "Cgg fF",    "{:.1f}"),
     ("cgd_ff",        "rf", "Cgd fF",    "{:.1f}"),
@@ -31,7 +33,12 @@ COLUMNS = (
     ("gamma",         "rf", "gamma",     "{:.2f}"),
 )
 
-STUDY_CELLS = ("w2n32", "w1n64", "w05n128", "od2", "od4")
+# The reference's cells that each kit can draw, and the island twins
+STUDY = {
+    "sky130": ("w2n32", "w1n64", "w05n128", "od2", "od4"),
+    "sg13g2": ("w2n32", "w1n64", "w05n128", "od2", "od4", "od5", "od8"),
+}
+STUDY_CELLS = STUDY["sky130"]
 
 
 def read_log(path):
@@ -101,14 +108,16 @@ def write_csv(table, path, header):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m shrubcell.study.report")
-    parser.add_argument("--run", default="build/signoff/mos_sky130")
+    parser.add_argument("--kit", default="sky130", choices=sorted(STUDY))
+    parser.add_argument("--run", help="signoff run folder (default build/signoff/mos_KIT)")
     parser.add_argument("--csv", help="write every corner to this file")
     parser.add_argument("--date", help="date of the run, for the CSV header")
     args = parser.parse_args(argv)
+    cells = STUDY[args.kit]
     try:
-        table, verdict = collect(args.run)
+        table, verdict = collect(args.run or f"build/signoff/mos_{args.kit}", cells)
         for corner in CORNERS:
-            print(format_table(table, corner))
+            print(format_table(table, corner, cells))
             print()
         print(f"signoff verdict of the run: {verdict}")
         if args.csv:
