@@ -148,7 +148,7 @@ def _network(device, values):
 
     # finger poly from each bar to the nearest island edge
     chains, edges = [], []
-    stub = device.kit.row["bar_low"]
+    stub = device.bar_low
     for a, b in device.gate_fingers:
         x = (a + b) // 2
         head, foot = _node(f"f{x}.y", top), _node(f"f{x}.y", 0)

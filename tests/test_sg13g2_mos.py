@@ -126,3 +126,38 @@ def test_spiceinit_of_unknown_kit():
         sim.spiceinit("nokit")
     with pytest.raises(sim.SimError, match="nokit"):
         sim.lib_line("nokit", "tt")
+
+
+# ----------------------------------------------------------------------------
+# Dog-bone islands between Act.a and the contacted width
+# ----------------------------------------------------------------------------
+
+BONE_CONFIG = """\
+include = "signoff/mos_sg13g2.limits.toml"
+name = "bones"
+[library]
+cells = ["bone020", "bone015_both"]
+layout = "cells/{cell}.gds"
+schematic = "cells/{cell}.spice"
+parasitics = "rc"
+"""
+
+
+def test_dogbone_splits_pass_drc_and_lvs(tmp_path):
+    # 0.20 and 0.15 um islands widen by 50 and 75 nm, more than od8's 25 nm
+    from conftest import ROOT
+    from shrubcell.primitives.mos import MultiFinger
+    import subprocess
+    (tmp_path / "signoff").mkdir()
+    limits = "signoff/mos_sg13g2.limits.toml"
+    (tmp_path / limits).write_text((ROOT / limits).read_text())
+    for name, wf, islands, ends in (("bone020", 0.6, 3, "one"), ("bone015_both", 0.3, 2, "both")):
+        device = MultiFinger("sg13g2", "n", wf, 3, 0.13, islands=islands, gate_ends=ends,
+                             dogbone=True, name=name)
+        assert device.dogbone
+        device.write(tmp_path / "cells" / f"{name}.gds", tmp_path / "cells" / f"{name}.spice")
+    (tmp_path / "bones.toml").write_text(BONE_CONFIG)
+    done = subprocess.run(["signoff", "run", "bones.toml", "--only", "drc,lvs"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert "PASS  drc          2 of 2" in done.stdout, done.stdout
+    assert "PASS  lvs          2 of 2" in done.stdout, done.stdout

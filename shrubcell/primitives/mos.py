@@ -263,7 +263,9 @@ class MultiFinger:
             c.cuts("via", cx - via // 2, y0 + k.rule("m1_via_enc_end"),
                    cx + via // 2, y1 - k.rule("m1_via_enc_end"), via, via_sp)
 
-        # gate bars
+        # gate bars, clear of a dog-bone's widened strips
+        bar_low, bar_high = bar_low + bone, bar_high + bone
+        self.bar_low = bar_low
         active = [g for g in gates if g["kind"] == "active"]
         dummies = [g for g in gates if g["kind"] == "dummy"]
         bar_y = [(top + bar_low, top + bar_high)]
@@ -282,7 +284,7 @@ class MultiFinger:
         else:
             least_strap = max(least_bar, lic + 2 * k.rule("m1_licon_enc_end"))
         least_strap = max(least_strap,
-                          2 * _half_for_area(k.rule("m1_area"), bar_high - bar_low - 40, grid))
+                          2 * _half_for_area(k.rule("m1_area"), row["gate_metal"], grid))
         ax0, ax1 = active[0]["x0"], active[-1]["x1"]
         if ax1 - ax0 < least_strap:
             grow = (least_strap - (ax1 - ax0) + 9) // 10 * 5
