@@ -27,7 +27,9 @@ table with their fix and the test or run that holds each in this project.
      - high
      - device line at the island width, ``nf=1``, finger islands as ``m``
      - SKY130: ``test_r1_drain_current_32x`` (32.000 ×, commit 15a7d0a, 2026-12-24), LVS of ``w2n32`` in the ``mos_sky130``
-       run. SG13G2: not built yet (``mos_sg13g2:*``)
+       run. SG13G2 (one line per island row with ``ng``): ``test_r1_drain_current[w2n32]``
+       (32.000 ×) and ``[od4]`` (128.000 ×), ``test_one_line_per_island_row``, LVS of every
+       cell in the ``mos_sg13g2`` run (commit b1dbc42, 2026-12-25)
    * - R2
      - amplifier ``.op`` has no DC path with the clock held
      - high
@@ -37,8 +39,9 @@ table with their fix and the test or run that holds each in this project.
      - CI signs off layouts that nothing has built
      - high
      - ``.ci/run`` runs ``make all`` before the tests and sign-off
-     - ``.ci/run`` on a clean clone with an empty HOME (SKY130). SG13G2 build and fault
-       ``build`` entries: not built yet
+     - ``.ci/run`` on a clean clone with an empty HOME builds both kits' sweeps before the
+       tests and signs off ``mos_sky130`` and ``mos_sg13g2`` whole; fault ``build`` entries:
+       not built yet
    * - R4
      - shorted gates hide the island-gap poly
      - high
@@ -52,7 +55,11 @@ table with their fix and the test or run that holds each in this project.
      - high
      - refusal with the rule's name; three recorded attempts per cell
      - ``test_mos_refusals.py`` (``od5``, ``od8``, ``od16``, 0.667 µm off grid); attempts in
-       Multi-finger nMOS primitive, section 6. SG13G2: not built yet
+       Multi-finger nMOS primitive, section 6. SG13G2: ``test_sg13g2_kit.py``
+       (``test_contacted_island_at_and_just_below``, ``test_od8_refused_unless_dogbone``,
+       ``test_activ_at_and_just_below``, ``test_od16_refused_by_act_a``, off grid,
+       L just below 0.13 µm, ``nokit``); ``od8`` drawn as a dog-bone and signed off, ``od16``
+       attempts in the same section
    * - R6
      - transient noise sources unsized and misplaced
      - high
@@ -100,7 +107,7 @@ table with their fix and the test or run that holds each in this project.
      - high
      - goal on the layout value; reference cells held by rows
      - goals ``rg_order_wf``, ``rg_order_od`` and ``rg_order_od_extracted`` in the
-       ``mos_sky130`` run (Layout-dependence study, section 4)
+       ``mos_sky130`` and ``mos_sg13g2`` runs (Layout-dependence study, section 5)
    * - R15
      - CI signed off the copied limits files
      - high
@@ -115,12 +122,13 @@ table with their fix and the test or run that holds each in this project.
      - the project cannot mark a locked row out of reach
      - medium
      - three attempts recorded per cell; rows stay open
-     - Multi-finger nMOS primitive, section 6; ``mos_sky130:spec:*_od8``, ``*_od16`` rows
+     - Multi-finger nMOS primitive, section 6; ``mos_sky130:spec:*_od8``, ``*_od16`` and
+       ``mos_sg13g2:spec:ft_error_od16`` rows
    * - R18
      - channel-width test counted dummies (72 µm for ``w2n32``)
      - medium
      - count G-net gates only; dummies checked apart
-     - ``test_channel_width_and_gates``
+     - ``test_channel_width_and_gates`` in ``test_mos_geometry.py`` and ``test_sg13g2_mos.py``
    * - R19
      - matching item dropped rows it did not meet
      - medium
@@ -284,3 +292,75 @@ committed. The others come from the estimate of commit 497b0bc and from
        read
      - ``test_channel_noise_term_by_second_simulation`` (351 Ω against 366 Ω on the drawn
        netlist)
+
+5 Cases of the SG13G2 port
+==========================
+
+The cases found while the primitive and the benches were ported to SG13G2 are
+listed in the following table. Their figures come from ``signoff run`` or
+``signoff extract`` on the port's working tree and from the signoff run of
+commit b1dbc42 on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Magic's SG13G2 extraction gives GatPoly no resistance: ``w2n32``, ``od2``, ``od4`` and
+       ``od5`` all read 0.77 Ω of Cont and Metal1, so ``rg_order_wf`` fails for the tool's
+       reason
+     - high
+     - own gate net extraction (klayout.db and ``klayout.pex``) as ``rg_own_ohm``, own rows
+       and goal ``rg_order_wf_own``; ``tool:`` row ``mos_sg13g2:goals:rg_order_wf``
+     - ``test_magic_gives_sg13g2_gate_poly_no_resistance``, ``test_strip_by_hand``,
+       ``test_own_against_magic_on_sky130`` (sweep rows within 2 %); ``mos_sg13g2`` run
+   * - S2
+     - a gate bar of minimum Metal1 holds most of the gate resistance at 7 Ω/sq GatPoly:
+       ``w1n64`` 1.88 Ω against ``w05n128`` 2.52 Ω, so Rg rose with the finger count
+     - high
+     - the bar's Metal1 is 1.09 µm tall under the drain bus (1.02 and 0.82 Ω)
+     - goal ``rg_order_wf_own`` (1.265) in the ``mos_sg13g2`` run
+   * - S3
+     - with both gate ends the side strap's Metal1 run crossed the dummy tie, which is Metal1
+       on SG13G2 (LVS: "ports G and S are shorted")
+     - high
+     - the top run passes above the dummy tie and drops onto the bar
+     - LVS of ``w2n4_both``, ``w03n1_both`` and ``w2n1_both`` in the ``mos_sg13g2`` run
+   * - S4
+     - a single finger's strips and gate bar fell below M1.d (0.09 µm²)
+     - medium
+     - strip Metal1 widened and the bar lengthened to meet the area
+     - DRC of ``w03n1``, ``w03n1_both`` and ``w2n1`` in the ``mos_sg13g2`` run
+   * - S5
+     - dog-bone ``od8`` with islands at Act.b under the gates put the widened strips 0.16 µm
+       apart (Act.b at 1267 places)
+     - high
+     - islands spaced by Act.b plus the widening
+     - ``od8`` through DRC, LVS and pex in the ``mos_sg13g2`` run; attempt 1 in Multi-finger
+       nMOS primitive, section 6
+   * - S6
+     - a dog-bone that widens by more than 30 nm brought its strips' Metal1 within M1.b of
+       the gate bar (41 places on the ``od16`` attempt)
+     - medium (``od8`` widens by 25 nm)
+     - gate bars move out by the widening
+     - ``test_dogbone_splits_pass_drc_and_lvs`` (0.20 µm and 0.15 µm islands through
+       ``signoff run --only drc,lvs``)
+   * - S7
+     - the own extraction reads 7 to 8 % above Magic on 4-finger SKY130 rows (135.3 against
+       125.6 Ω for ``gx_w2n4``)
+     - low (the sweep rows agree within 1 %, the SG13G2 rows use the own figure against the
+       estimate at 20 %)
+     - none yet; listed miss
+     - ``test_own_against_magic_on_sky130`` for ``gx_w2n4``, ``gx_w2n4_od2`` and
+       ``gx_w2n4_both``, expected failures
+   * - S8
+     - every SG13G2 cell has its gm still rising at 1.2 V and 1.08 V, so its RF figures are
+       those of the supply, not of a gm peak
+     - low
+     - the gate is biased at VDD and ``vgs_at_vdd = 1`` is printed, as in G4
+     - ``rf_<cell>`` in the ``mos_sg13g2`` run

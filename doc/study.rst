@@ -1,40 +1,46 @@
 .. ---------------------------------------------------------------------------
-.. study.rst      SKY130 layout-dependence study of multi-finger nMOS
+.. study.rst      Layout-dependence study of multi-finger nMOS
 .. ---------------------------------------------------------------------------
 
-=====================================================
-Layout-dependence study of multi-finger nMOS, SKY130
-=====================================================
+=============================================
+Layout-dependence study of multi-finger nMOS
+=============================================
 
 1 Design of the study
 =====================
 
 The study repeats the sweep of the reference paper (Narrow Width Effects on
 High Frequency Performance and RF Noise of Sub-40nm Multi-finger nMOSFETs,
-section III) on SKY130 ``nfet_01v8`` at L = 0.15 µm and 64 µm of total width.
-Every cell is drawn by the multi-finger primitive, passes DRC and LVS, and is
-extracted by Magic with resistance and capacitance (``parasitics = "rc"``).
-Two benches of the ``mos_sky130`` sign-off configuration run on each extracted
-netlist at the three corners of the locked table, and their figures are held
-by the locked rows. The cells of the study are listed in the following table.
+section III) on two kits at 64 µm of total width: SKY130 ``nfet_01v8`` at
+L = 0.15 µm and IHP SG13G2 ``sg13_lv_nmos`` at L = 0.13 µm. Every cell is
+drawn by the multi-finger primitive, passes DRC and LVS, and is extracted by
+Magic with resistance and capacitance (``parasitics = "rc"``). Two benches of
+the kit's sign-off configuration (``mos_sky130``, ``mos_sg13g2``) run on each
+extracted netlist at the three corners of the locked table, and their figures
+are held by the locked rows. The cells of the study are listed in the
+following table.
 
-=========== ======= ===== ========= ============== ===================
-Cell        WF (µm) NF    Islands   Island (µm)    Reference cell
-=========== ======= ===== ========= ============== ===================
-``w2n32``   2       32    1         2              W2N32
-``w1n64``   1       64    1         1              W1N64
-``w05n128`` 0.5     128   1         0.5            W05N128
-``od2``     2       32    2         1              own twin
-``od4``     2       32    4         0.5            OD4
-=========== ======= ===== ========= ============== ===================
+=========== ======= ===== ========= ============== =================== ==================
+Cell        WF (µm) NF    Islands   Island (µm)    Reference cell      Kits
+=========== ======= ===== ========= ============== =================== ==================
+``w2n32``   2       32    1         2              W2N32               both
+``w1n64``   1       64    1         1              W1N64               both
+``w05n128`` 0.5     128   1         0.5            W05N128             both
+``od2``     2       32    2         1              own twin            both
+``od4``     2       32    4         0.5            OD4                 both
+``od5``     2       32    5         0.4            own twin            SG13G2
+``od8``     2       32    8         0.25           OD8                 SG13G2, dog-bone
+=========== ======= ===== ========= ============== =================== ==================
 
-``od8`` and ``od16`` are not drawn (section 6). The six smaller cells of the
-configuration (``w2n4_both``, ``w2n4_strip`` and four single fingers) run the
-same benches under own rows and appear in section 2 only.
+``od16`` is drawn on neither kit, and ``od5`` and ``od8`` are not drawn on
+SKY130 (section 6). The six smaller cells of each configuration (two 4-finger
+option forms and four single fingers) run the same benches under own rows and
+appear in section 2 only.
 
 The two benches are described in the following table. Both are commands of
-the ``shrubcell.study`` package and read ``$SIGNOFF_NETLIST``; the rf bench
-also reads ``$SIGNOFF_HEADER`` for the models, temperature and supply.
+the ``shrubcell.study`` package, run unchanged on both kits with ``--kit``,
+and read ``$SIGNOFF_NETLIST``; the rf bench also reads ``$SIGNOFF_HEADER`` for
+the models, temperature and supply.
 
 ============= ==============================================================================
 Bench         Method
@@ -42,7 +48,8 @@ Bench         Method
 ``rg_<cell>`` gate port grounded, equal currents into the gate terminal of every channel
               device, the resistor network solved with numpy; Rg is the mean terminal
               voltage over the total current. The source resistance ``rs_ext_ohm`` is
-              found the same way on the S net.
+              found the same way on the S net. The gate net is also extracted from the
+              GDS by the own extraction (``rg_own_ohm``, section 2.4).
 ``rf_<cell>`` VDS = 1.0 V; DC sweep of VGS from 0 to VDD in 10 mV steps and the gate biased
               at peak gm; gd0 from a ±10 mV drain sweep at VDS = 0; two AC runs from
               10 MHz to 1 THz at 20 points per decade, gate and drain driven in turn; one
@@ -52,18 +59,36 @@ Bench         Method
 The figures of the rf bench follow the architecture's section 5: gm, Cgg, Cgd
 and gds are read at 100 MHz, ``ft_eq1`` is equation (1) and ``ft_sim`` the
 frequency at which \|Y21 / Y11\| = 1. fMAX is equation (2) with the layout gate
-resistance of section 2 and the extracted source resistance. The model has
-``rgatemod = 0``, ``trnqsmod = 0`` and ``acnqsmod = 0`` in every bin, so Ri is
-taken as zero. Rn is equation (5). Its γ is the channel thermal noise of the
-channel devices at the drain port at 10 MHz over 4kT·gd0, with flicker noise
-and every extracted resistor left out. Flicker noise is most of the drain
-noise at 10 MHz, which is why the thermal source is read apart.
+resistance of section 2 and the extracted source resistance. Rn is equation
+(5). Its γ is the channel thermal noise of the channel devices at the drain
+port at 10 MHz over 4kT·gd0, with flicker noise and every extracted resistor
+left out. Flicker noise is most of the drain noise at 10 MHz on both kits, which
+is why the thermal source is read apart. The two models differ as shown in the
+following table.
 
-All figures of this report come from the signoff run of commit 497b0bc on
-2026-12-25 (``make study``, verdict SIGNOFF OPEN through the ``od8`` and
-``od16`` rows only), unless a section names another run. The figures of every
-corner are in ``doc/study/figures_sky130.csv``, written from that run by
-``make plots``.
+=========================== ========================================= ==========================================
+Point                       SKY130 (BSIM4)                            SG13G2 (PSP 103 through OSDI)
+=========================== ========================================= ==========================================
+inner instance              ``m.xdut.<x>.msky130_fd_pr__nfet_01v8``   ``n.xdut.<x>.nsg13_lv_nmos``
+channel thermal noise       ``onoise.<inner>.id``                     ``_idid`` and ``_igig``, powers added; PSP
+                                                                      reports the part correlated with the
+                                                                      induced gate noise apart
+model gate resistance       none (``rgatemod = 0``)                   ``RINT / (W L)``, 1.5655 Ω for 64 µm,
+                                                                      added to the layout Rg in fMAX and Rn and
+                                                                      printed as ``rg_model_ohm``
+Ri in equation (2)          0 (``trnqsmod = acnqsmod = 0``)           0 (``rfmode = 0``, quasi-static)
+compiled models             none                                      ``psp103``, ``psp103_nqs``, ``r3_cmc`` and
+                                                                      ``mosvar`` OSDI files in the run's
+                                                                      ``.spiceinit``
+=========================== ========================================= ==========================================
+
+All figures of this report come from the signoff runs of commit b1dbc42 on
+2026-12-25 (``make study KIT=sg13g2`` and ``make study KIT=sky130``, both with
+verdict SIGNOFF OPEN through pending rows only), unless a section names
+another run. The SKY130 figures of that run equal those of the run of commit
+497b0bc on 2026-12-25, which the earlier issue of this report cited. The
+figures of every corner are in ``doc/study/figures_sky130.csv`` and
+``doc/study/figures_sg13g2.csv``, written from those runs by ``make plots``.
 
 2 Gate resistance
 =================
@@ -74,7 +99,7 @@ corner are in ``doc/study/figures_sky130.csv``, written from that run by
 ``shrubcell.rg`` builds the gate network from the drawn cell and the sheet and
 contact resistances of the kit's Magic tech file (extract section, variant
 ``()`` at ``tt``, ``(hrhc)`` for high and ``(lrlc)`` for low resistance). The
-values used at each corner are listed in the following table.
+SKY130 values used at each corner are listed in the following table.
 
 =========== ============== ================ ============= ============
 Variant     Poly (Ω/sq)    Licon on poly    li (Ω/sq)     mcon
@@ -82,6 +107,21 @@ Variant     Poly (Ω/sq)    Licon on poly    li (Ω/sq)     mcon
 ``()``      48.2           152 Ω            12.8          9.3 Ω
 ``(hrhc)``  55.8           252 Ω            17.0          23.0 Ω
 ``(lrlc)``  42.2           52 Ω             10.5          1.6 Ω
+=========== ============== ================ ============= ============
+
+SG13G2 has no local interconnect, so its bar is Metal1 on Cont on GatPoly.
+Its Magic extract section gives metal and cut values by corner but no GatPoly
+resistance, so the gate poly is read from the rsil resistor's sheet in the
+kit's resistor corner library (sections ``res_typ``, ``res_wcs`` and
+``res_bcs``), which is the salicided GatPoly of the interconnect stack file
+(7.0 Ω/sq there). The SG13G2 values are listed in the following table.
+
+=========== ============== ================ ============= ============
+Corner      GatPoly (Ω/sq) Cont on GatPoly  Metal1 (Ω/sq) Via1
+=========== ============== ================ ============= ============
+``typ``     7.00           15 Ω             0.110         9 Ω
+``wcs``     7.98           20 Ω             0.135         20 Ω
+``bcs``     6.02           8 Ω              0.085         5 Ω
 =========== ============== ================ ============= ============
 
 Two figures are given for every cell. ``rg_est_ohm`` is the network that Magic
@@ -124,11 +164,11 @@ part: one licon of 152 Ω, one mcon of 9.3 Ω, 64.3 Ω of finger poly from the
 bar to the channel and 27.4 Ω of bar poly from the licon row to the finger.
 The distributed value grows by ``Rsh / (3 L)`` = 107.1 Ω/µm.
 
-2.3 Every drawn cell
---------------------
+2.3 Every drawn cell, SKY130
+----------------------------
 
-The gate figures of every cell of the configuration at ``tt`` are listed in the
-following table. ``rg_error_pct`` is at most 20 % by the locked rows, and the
+The gate figures of every SKY130 cell of the configuration at ``tt`` are listed
+in the following table. ``rg_error_pct`` is at most 20 % by the locked rows, and the
 extracted figures are equal at the three corners.
 
 =============== =========== ========== =========== ========== ========= ============
@@ -149,13 +189,64 @@ Cell            Extracted   Estimate   Error (%)   Layout     Access    Rs extra
 
 All resistances are in ohm. The largest error is 2.33 % (``w2n4_strip``). Off
 the sweep, a split of two 0.5 µm gates under one 1.28 µm bar reads 5.4 % low
-(design review, section 4).
+(design review, section 4). The own extraction of section 2.4 reads 17.23,
+6.72, 4.18, 15.40 and 16.46 Ω on the five study cells, within 1 % of Magic.
+
+2.4 Every drawn cell, SG13G2
+----------------------------
+
+Magic's rc extraction of SG13G2, as signoff runs it, gives GatPoly no
+resistance, because the kit's extract section has no resist line for it. The
+gate net of a cell then holds only its Cont cuts and Metal1: every 2 µm-finger
+cell reads 0.46 Ω, a single 2 µm finger reads its one Cont (15.00 Ω), and
+twice the finger width reads the same. The locked ``rg_error`` rows of SG13G2
+are stretch rows and print that gap (83 % to 550 %).
+
+The own extraction stands in. ``shrubcell.extract.gate`` finds the gate net in
+the GDS with klayout.db's netlist extractor (GatPoly, Cont and Metal1 joined,
+the G label on Metal1), gives it to KLayout's R extractor (``klayout.pex``,
+square counting) with the kit's sheet and cut values, puts a port at the
+centre of every channel as Magic does, and solves the network as the rg bench
+does. On SKY130 it reads within 1 % of Magic on the sweep cells
+(``test_own_against_magic_on_sky130``); on 4-finger cells it reads 7 to 8 %
+above Magic, a listed miss. The estimate is held against it by own rows at the
+locked 20 %. The gate figures of every SG13G2 cell at ``tt`` are listed in the
+following table.
+
+=============== ======== =========== ========== =========== ========== ========= ============
+Cell            Magic    Own         Estimate   Error (%)   Layout     Access    Rs extracted
+=============== ======== =========== ========== =========== ========== ========= ============
+``w2n32``       0.46     2.53        2.48       2.12        1.92       0.80      0.56
+``w1n64``       0.41     1.04        1.02       1.94        0.88       0.60      0.81
+``w05n128``     0.45     0.82        0.82       1.02        0.78       0.71      1.37
+``od2``         0.46     2.20        2.15       2.44        2.01       0.80      0.57
+``od4``         0.46     2.32        2.26       2.31        2.23       0.80      0.64
+``od5``         0.46     2.42        2.36       2.22        2.34       0.80      0.58
+``od8``         0.45     2.97        2.90       2.35        2.89       0.81      0.53
+``w2n4_both``   1.96     11.19       10.15      9.36        5.69       3.45      1.67
+``w2n4_strip``  3.02     20.99       19.16      8.69        14.67      5.70      1.67
+``w03n1``       15.00    33.31       36.81      10.51       34.12      28.73     13.24
+``w03n1_both``  7.95     17.19       18.80      9.37        16.12      14.77     13.24
+``w2n1``        15.00    79.08       82.58      4.43        64.63      28.73     2.83
+``w2n1_both``   8.08     40.23       41.84      4.00        23.89      14.92     2.83
+=============== ======== =========== ========== =========== ========== ========= ============
+
+All resistances are in ohm, and the error is the estimate against the own
+extraction. The largest is 10.51 % (``w03n1``). SG13G2's salicided GatPoly
+has 7 Ω/sq against SKY130's 48.2 Ω/sq, so a gate bar of minimum Metal1
+would hold most of a long row's gate resistance: with a 0.26 µm bar the
+estimate read 2.91, 1.88 and 2.52 Ω for ``w2n32``, ``w1n64`` and ``w05n128``.
+The bar's Metal1 is therefore 1.09 µm tall on SG13G2 and runs under the drain
+bus, which brings the three to 2.48, 1.02 and 0.82 Ω.
 
 3 RF figures
 ============
 
-The figures of the five study cells at ``tt`` (1.8 V, 27 °C) are listed in the
-following table, with the bias that the bench found.
+3.1 SKY130
+----------
+
+The figures of the five SKY130 study cells at ``tt`` (1.8 V, 27 °C) are listed
+in the following table, with the bias that the bench found.
 
 =========== ====== ====== ====== ====== ======= ====== ====== ====== ====== ====== =====
 Cell        VGS    VGT    Id     gm     Cgg     Cgd    gds    fT     fT     fMAX   Rn
@@ -187,47 +278,106 @@ at most 9.44 % (``w2n32`` at ``ff_cold``) against the locked 10 %. The
 simulated fT lies above equation (1) in every cell, because the Cgg seen at
 the gate port falls at high frequency behind the extracted gate resistance.
 
+3.2 SG13G2
+----------
+
+The figures of the seven SG13G2 study cells at ``tt`` (1.2 V, 27 °C) are
+listed in the following table. gm still rises at the supply in every cell, so
+the bench biases the gate at VDD (``vgs_at_vdd = 1``).
+
+=========== ====== ====== ====== ====== ======= ====== ====== ====== ====== ====== =====
+Cell        VGS    VGT    Id     gm     Cgg     Cgd    gds    fT     fT     fMAX   Rn
+            (V)    (V)    (mA)   (mS)   (fF)    (fF)   (mS)   eq.1   sim    (GHz)  (Ω)
+=========== ====== ====== ====== ====== ======= ====== ====== ====== ====== ====== =====
+``w2n32``   1.20   0.75   25.35  53.69  96.4    35.0   3.93   95.1   101.0  159.7  22.8
+``w1n64``   1.20   0.74   23.55  50.70  103.8   37.4   4.00   83.3   88.2   168.8  22.2
+``w05n128`` 1.20   0.74   21.64  46.63  118.8   42.1   4.23   66.8   70.2   139.7  22.8
+``od2``     1.20   0.74   23.92  51.69  97.0    35.3   4.06   91.0   96.5   152.7  23.3
+``od4``     1.20   0.74   22.65  49.33  98.2    35.9   4.43   85.9   90.8   140.7  24.2
+``od5``     1.20   0.74   22.65  49.19  99.0    36.2   4.67   85.0   89.9   136.8  24.4
+``od8``     1.20   0.75   23.94  50.22  102.8   37.2   5.39   83.5   87.8   123.7  25.0
+=========== ====== ====== ====== ====== ======= ====== ====== ====== ====== ====== =====
+
+The figures at the two extremes are listed in the following table. At
+``ss_hot`` (1.08 V, 125 °C) every gate sits at VDD; at ``ff_cold`` (1.32 V,
+−40 °C) ``w1n64``, ``od2`` and ``od4`` do.
+
+=========== ========================================== ==========================================
+Cell        ``ss_hot``: gm, Cgg, fT, fMAX, Rn, γ        ``ff_cold``: gm, Cgg, fT, fMAX, Rn, γ
+=========== ========================================== ==========================================
+``w2n32``   35.65, 92.5, 65.8, 131.8, 32.8, 0.62       69.69, 100.0, 119.3, 177.7, 18.1, 0.69
+``w1n64``   33.86, 99.9, 57.8, 141.6, 32.2, 0.62       65.48, 107.7, 104.0, 182.0, 18.0, 0.69
+``w05n128`` 31.69, 114.7, 47.0, 118.7, 32.6, 0.63      59.25, 122.7, 82.4, 149.1, 18.4, 0.67
+``od2``     34.30, 93.0, 63.0, 126.1, 33.5, 0.62       67.25, 100.9, 114.2, 168.7, 18.9, 0.69
+``od4``     32.92, 94.0, 59.8, 117.0, 34.2, 0.63       63.97, 102.4, 107.2, 154.7, 19.8, 0.68
+``od5``     32.90, 94.6, 59.4, 114.1, 34.2, 0.63       63.76, 103.1, 106.1, 151.0, 20.0, 0.68
+``od8``     34.22, 98.0, 59.6, 104.4, 33.5, 0.62       64.23, 106.6, 103.1, 137.9, 20.4, 0.66
+=========== ========================================== ==========================================
+
+Units are mS, fF, GHz, GHz and Ω, and fT is equation (1). ``ft_error_pct`` is
+at most 5.99 % (``w2n32`` at ``ff_cold``) against the locked 10 %. fMAX and Rn
+carry the model's own gate resistance of 1.5655 Ω beside the layout value,
+which is of the same size on SG13G2 (1.92 Ω for ``w2n32`` at ``tt``).
+
 4 Trends of the reference
 =========================
 
-The four trends of the reference's section III are compared with SKY130 in the
-following table, at all three corners unless the table says otherwise.
+The four trends of the reference's section III are compared with both kits in
+the following table, at all three corners unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 58
+   :widths: 20 12 34 34
 
    * - Trend of the reference
+     - Shown
      - SKY130
-     - Reason or figures
+     - SG13G2
    * - fT falls with narrower WF
-     - shown
+     - both
      - 48.5, 45.2 and 35.0 GHz at ``tt``; gm falls 14 % and Cgg rises 20 % from ``w2n32`` to
        ``w05n128``
+     - 95.1, 83.3 and 66.8 GHz at ``tt``; gm falls 13 % and Cgg rises 23 %
    * - fMAX rises with more fingers, highest at W05N128
-     - not shown in full
+     - neither in full
      - 66.4, 89.3 and 81.4 GHz at ``tt``, the same shape at the extremes. Against ``w1n64``,
        ``w05n128`` has 32 % less layout Rg but 23 % less fT and 55 % more source resistance
        (4.49 against 2.89 Ω), so ``w1n64`` is highest
+     - 159.7, 168.8 and 139.7 GHz at ``tt``, the same shape at the extremes. The layout Rg
+       falls only from 0.88 to 0.78 Ω, and the model's own 1.57 Ω does not fall at all,
+       while fT falls 20 %, so ``w1n64`` is highest
    * - Rg falls about 50 % from W2N32 to W05N128
-     - shown, larger fall
+     - both, larger fall
      - extracted 17.08 to 4.17 Ω (76 %), layout 13.46 to 3.90 Ω (71 %); the channel part
        scales with WF / NF, 16 times lower, and the access part falls from 6.77 to 3.49 Ω
+     - own extraction 2.53 to 0.82 Ω (68 %), layout 1.92 to 0.78 Ω (59 %); Magic's figures
+       hold no GatPoly and stay near 0.45 Ω (section 2.4)
    * - fT and fMAX fall and Rg rises with more islands
-     - fT and fMAX shown; Rg on the layout value only
+     - fT and fMAX on both; Rg on the layout value only
      - fT 48.5, 48.6 and 42.8 GHz and fMAX 66.4, 64.7 and 56.4 GHz for 1, 2 and 4 islands at
        ``tt``; layout Rg 13.46, 14.14 and 15.84 Ω; extracted Rg 17.08, 15.25 and 16.31 Ω
        (section 5)
+     - fT 95.1, 91.0, 85.9, 85.0 and 83.5 GHz and fMAX 159.7, 152.7, 140.7, 136.8 and
+       123.7 GHz for 1, 2, 4, 5 and 8 islands at ``tt``; layout Rg 1.92, 2.01, 2.23, 2.34
+       and 2.89 Ω; own extraction 2.53, 2.20, 2.32, 2.42 and 2.97 Ω
 
-The compact model has no stress or STI-rounding terms of the kind that the
-reference measures, so gm changes with island width only through the model's
-width bins. ``od4`` and ``w05n128`` have the same 0.5 µm channels and nearly
+Neither compact model has stress or STI-rounding terms of the kind that the
+reference measures, so gm changes with island width only through the models'
+width dependence. On SKY130 that is the model's width bins. ``od4`` and ``w05n128`` have the same 0.5 µm channels and nearly
 the same gm (24.13 and 23.27 mS), which is that width dependence and not a
 layout effect. ``od2`` keeps the fT of ``w2n32``, because its 1 µm channels
 have the gm of ``w1n64`` (27.30 against 26.99 mS) while its Cgg stays near that
 of ``w2n32`` (91.5 against 90.8 fF).
 
-The trends are plotted below, each at the three corners.
+On SG13G2 the PSP model carries a narrow-width term. One finger carries
+213.9 µA/µm at 0.4 µm, 229.7 µA/µm at 0.25 µm and 344.0 µA/µm at 0.15 µm
+(VGS = VDS = 1.0 V, ``benches/sg13g2/od_models.py``, run on commit b1dbc42 on
+2026-12-25), so gm rises again from ``od5`` to ``od8`` (49.19 to 50.22 mS at
+``tt``), as the reference reports for OD8 through the ΔW effect. gds rises
+with it (4.67 to 5.39 mS), and fMAX still falls, because the dog-bone ``od8``
+has 24 % more layout Rg than ``od5`` and 4 % more Cgg.
+
+The trends are plotted below, each at the three corners, SKY130 first.
 
 .. image:: study/sky130_ft_wf.png
    :alt: fT against finger width
@@ -241,41 +391,74 @@ The trends are plotted below, each at the three corners.
 .. image:: study/sky130_islands.png
    :alt: fT, fMAX and Rg against island count
 
+.. image:: study/sg13g2_ft_wf.png
+   :alt: fT against finger width, SG13G2
+
+.. image:: study/sg13g2_fmax_nf.png
+   :alt: fMAX against finger count, SG13G2
+
+.. image:: study/sg13g2_rg_wf.png
+   :alt: gate resistance against finger width, SG13G2
+
+.. image:: study/sg13g2_islands.png
+   :alt: fT, fMAX and Rg against island count, SG13G2
+
 The plots are drawn by ``doc/study/plots.py`` from the figures file
-(``make plots DATE=...`` after ``make study`` on a committed tree), which
-needs matplotlib.
+(``make plots KIT=... DATE=...`` after ``make study`` on a committed tree),
+which needs matplotlib.
 
 5 Rg orderings
 ==============
 
-The two orderings of the locked goals are given in the following table.
+The orderings of the locked goals, and the project's own goals on SG13G2,
+are given in the following table.
 
-============================= ======================== ========== ===========
-Goal                          Value                    Bound      Status
-============================= ======================== ========== ===========
-``rg_order_wf`` (extracted)   1.602                    ≥ 1.01     met
-``rg_order_od`` (layout)      1.050                    ≥ 1.01     met
-``rg_order_od_extracted``     0.893                    recorded   recorded
-============================= ======================== ========== ===========
+================================= ======== ======== ========== =============================
+Goal                              SKY130   SG13G2   Bound      Status
+================================= ======== ======== ========== =============================
+``rg_order_wf`` (Magic)           1.602    0.914    ≥ 1.01     SKY130 met; SG13G2 open
+                                                               (``tool:`` row)
+``rg_order_od`` (layout)          1.050    1.046    ≥ 1.01     met on both
+``rg_order_od_extracted`` (Magic) 0.893    1.000    recorded   recorded
+``rg_order_wf_own`` (own)         (none)   1.265    ≥ 1.01     met
+``rg_order_od8`` (layout)         (none)   1.234    ≥ 1.01     met
+``rg_order_od_own_extracted``     (none)   0.869    recorded   recorded
+================================= ======== ======== ========== =============================
+
+On SG13G2 the locked ``rg_order_wf`` reads Magic's figures, which hold only
+Cont and Metal1 (0.463, 0.408 and 0.446 Ω), so it fails for a reason of the
+tool, not of the layout. It stays on the pending list with a ``tool:`` reason,
+and the own goal ``rg_order_wf_own`` holds the same bound on the own
+extraction. ``rg_order_od8`` continues the island series to the dog-bone
+``od8`` on the layout value.
 
 The two island orderings differ because Magic lumps each channel's gate at its
-centre. One 2 µm island then carries 321.3 Ω of channel poly per finger, where
-the distributed value is 214.2 Ω, so the extracted figure overstates a wide
-island by ``Rsh × w / (6 L)``. Split into two or four islands, the lumped
-channel and gap poly together fall to 263 Ω and 297 Ω per finger, so extracted
-``od2`` reads 11 % and ``od4`` 4.5 % below ``w2n32``. On
-the distributed value the gaps add 21.7 Ω (``od2``) and 75.9 Ω (``od4``) to the
-214.2 Ω of one finger, and Rg rises as the reference reports.
+centre, and the own extraction does the same. One 2 µm SKY130 island then
+carries 321.3 Ω of channel poly per finger, where the distributed value is
+214.2 Ω, so the extracted figure overstates a wide island by
+``Rsh × w / (6 L)``. Split into two or four islands, the lumped channel and
+gap poly together fall to 263 Ω and 297 Ω per finger, so extracted ``od2``
+reads 11 % and ``od4`` 4.5 % below ``w2n32``. On the distributed value the
+gaps add 21.7 Ω (``od2``) and 75.9 Ω (``od4``) to the 214.2 Ω of one finger,
+and Rg rises as the reference reports. SG13G2 shows the same shape on the own
+extraction: ``od2`` reads 13 % below ``w2n32``, and the series rises from
+``od2`` to ``od8``.
 
 6 Cells that are not drawn
 ==========================
 
-``od8`` and ``od16`` need islands of 0.25 µm and 0.125 µm, below the 0.42 µm
-least transistor width of difftap.2. Three attempts for each are recorded in
+On SKY130, ``od8`` and ``od16`` need islands of 0.25 µm and 0.125 µm, below
+the 0.42 µm least transistor width of difftap.2, and ``od5`` (0.4 µm) is
+below it too. Three attempts for each of the reference's cells are recorded in
 Multi-finger nMOS primitive, section 6. Their ``ft_error`` and ``rg_error``
 rows stay open in the pending list, and their stretch rows are not measured.
-The reference's OD8 and OD16 trends (gm rising again through the ΔW effect,
-20 % to 25 % higher Rg) cannot be shown on SKY130.
+
+On SG13G2, ``od8`` is drawn with dog-bone islands and passes DRC, LVS and pex
+in the sign-off run, so all its rows are measured. ``od16`` needs 0.125 µm of
+Activ under the gate, below the 0.15 µm of Act.a; its binding ``ft_error`` row
+stays open, and its attempts are recorded in the same section. The
+reference's OD16 trend (gm rising again, 20 % to 25 % higher Rg) cannot be
+shown on either kit.
 
 7 Limits of the method
 ======================
@@ -285,15 +468,25 @@ The points in the following table bear on how far the figures can be read.
 ========================================= ==================================================================
 Point                                     Effect
 ========================================= ==================================================================
-γ is 0.58 to 0.71, not above 1            the model's channel noise at this bias. γ and gd0 are read at
+γ is 0.58 to 0.71, not above 1            the models' channel noise at this bias. γ and gd0 are read at
                                           the device ports, so γ includes the source degeneration of the
                                           extracted netlist; the product γ·gd0/gm² of equation (5) agrees
-                                          within 4.2 % with the drawn netlist's noise (``rfcase``, 351 Ω
-                                          against 366 Ω in ``test_channel_noise_term_by_second_simulation``
-                                          on commit 497b0bc, 2026-12-25)
-gm peak is flat                           the cells are biased between 1.56 V and 1.65 V at ``tt``
-gate at VDD at ``ss_hot``                 ``w1n64``, ``od2`` and both 0.42 µm fingers are biased at the supply
+                                          within 4.2 % with the drawn netlist's noise on SKY130
+                                          (``rfcase``, 351 Ω against 366 Ω in
+                                          ``test_channel_noise_term_by_second_simulation`` on commit
+                                          497b0bc, 2026-12-25) and within 0.6 % on SG13G2 with the model's
+                                          gate resistance added (``rf13case``, 166.9 Ω against 167.8 Ω at
+                                          10 GHz in ``test_channel_noise_by_second_simulation``, run on
+                                          commit b1dbc42, 2026-12-25)
+gm peak is flat or past the supply        SKY130 cells are biased between 1.56 V and 1.65 V at ``tt``; every
+                                          SG13G2 cell is biased at VDD at ``tt`` and ``ss_hot``, so its
+                                          figures are those of the supply, not of a gm peak
+gate at VDD at ``ss_hot``                 SKY130: ``w1n64``, ``od2`` and both 0.42 µm fingers
 Rs does not follow the corner             Magic's resistances are the same at every corner; the model's own
                                           diffusion resistance is not counted in equation (2)
+no GatPoly in Magic's SG13G2 extraction   the extracted netlists that the rf bench simulates carry no gate
+                                          poly resistance, so the simulated fT of SG13G2 sees only the
+                                          model's own gate resistance; the own extraction stands in for Rg
+                                          (section 2.4)
 fT from equation (2)                      fMAX uses the fT of equation (1)
 ========================================= ==================================================================
