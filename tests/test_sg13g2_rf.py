@@ -11,29 +11,12 @@ from shrubcell.primitives.mos import MultiFinger
 from shrubcell.study import StudyError, rf_bench
 from shrubcell.study.netlist import Device, read
 
+from test_rf_bench import CHECK_DECK, environment
+
 CELL = "rf13case"
 RG_OHM = 20.0                 # stand-in layout gate resistance
 RINT = 1.3025e-11             # ohm m2, sg13g2_moslv_parm.lib, tt
 WIDTH, LENGTH = 8e-6, 0.13e-6
-
-CHECK_DECK = """\
-* {cell}: gm and Cgg by a second simulation at the bias of the bench
-.include "{header}"
-.include "{netlist}"
-Xdut {nodes} {cell}
-Vg g 0 pwl(0 {low} 0.5n {low} 1.5n {high})
-Vd d 0 dc 1.0
-.control
-dc Vg {low} {high} 0.005
-let gm_check = (i(vd)[0] - i(vd)[2]) / ({high} - {low})
-print gm_check
-tran 2p 3n
-meas tran charge integ i(vg) from=0 to=3n
-let cgg_check = -charge / ({high} - {low})
-print cgg_check
-.endc
-.end
-"""
 
 NOISE_DECK = """\
 * {cell}: drain noise referred to the gate by a second simulation on the drawn netlist
@@ -55,19 +38,13 @@ print sid_check
 """
 
 
-def environment(netlist, head, folder, vdd="1.2", temp="27"):
-    return {"SIGNOFF_NETLIST": str(netlist), "SIGNOFF_HEADER": str(head),
-            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": vdd,
-            "SIGNOFF_TEMP": temp, "SIGNOFF_RES": "typ"}
-
-
 @pytest.fixture(scope="module")
 def case(extract, tmp_path_factory):
     netlist = extract(MultiFinger("sg13g2", "n", 2, 4, 0.13, name=CELL))[CELL]
     folder = tmp_path_factory.mktemp("rf13")
     head = folder / "header_tt.spice"
     head.write_text(f"{sim.lib_line('sg13g2', 'tt')}\n.temp 27\n.param vdd=1.2\n")
-    figures = rf_bench.bench(CELL, RG_OHM, environment(netlist, head, folder / "run"),
+    figures = rf_bench.bench(CELL, RG_OHM, environment(netlist, head, folder / "run", vdd="1.2"),
                              kit="sg13g2")
     return netlist, head, folder, figures
 
@@ -98,7 +75,8 @@ def test_gm_and_cgg_by_second_simulation(case):
     ports = {"D": "d", "G": "g", "S": "0", "B": "0"}
     deck = CHECK_DECK.format(cell=CELL, header=head, netlist=netlist,
                              nodes=" ".join(ports[p] for p in read(netlist, CELL).ports),
-                             low=vgs - 0.005, high=vgs + 0.005)
+                             low=vgs - 0.005, high=vgs + 0.005, step=0.005,
+                             start="0.5n", stop="1.5n", end="3n")
     got = sim.run(deck, folder / "check", ["gm_check", "cgg_check"], kit="sg13g2")
     assert figures["gm_ms"] == pytest.approx(got["gm_check"] * 1e3, rel=0.02)
     assert figures["cgg_ff"] == pytest.approx(got["cgg_check"] * 1e15, rel=0.05)
