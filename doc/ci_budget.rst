@@ -9,7 +9,7 @@ CI budget
 1 Method
 ========
 
-Each step was run once in a fresh clone of commit c86189a on 2026-12-25,
+Each step was run once in a fresh clone of commit f7bfd83 on 2026-12-25,
 with a copy of the locked folder beside it, pinned to two cores with
 ``taskset -c 0,1`` and with an empty HOME. The Python dependencies were
 already installed, so pip only checked them, and ``make all`` installed the
@@ -28,32 +28,38 @@ run one by one with ``build/`` removed before ``make all``.
 ========================================== ============ ===============================================
 Step                                       Wall time    Note
 ========================================== ============ ===============================================
-``bash .ci/run``, whole                    115.4 s      exit 0, verdict SIGNOFF OPEN through pending rows
-``make all``                               8.5 s        eleven SKY130 cells, GDS, SPICE and figures
-``make test``                              47.1 s       262 tests and one expected failure, 46.3 s
-                                                        inside pytest
-``signoff run signoff/mos_sky130.toml``    50.0 s       DRC, LVS and pex of eleven cells, ``rc``, and
-                                                        the ``rg`` and ``rf`` benches of eleven cells
+``bash .ci/run``, whole                    190.3 s      exit 0, verdict SIGNOFF OPEN through pending rows
+                                                        for both configurations
+``make all``                               10.8 s       24 cells of both kits, GDS, SPICE and figures
+``make test``                              91.8 s       424 tests and four expected failures; 61.5 s
+                                                        inside pytest in the whole run
+``signoff run signoff/mos_sg13g2.toml``    74.3 s       DRC, LVS and pex of thirteen cells, ``rc``, and
+                                                        the ``rg`` and ``rf`` benches of thirteen cells
                                                         at three corners
+``signoff run signoff/mos_sky130.toml``    51.8 s       the same for eleven SKY130 cells
 ========================================== ============ ===============================================
 
-The single ``mos_sky130`` run reports 11 s for DRC, 8 s for LVS, 11 s for
-pex and 49 s for the 66 bench runs; the checks overlap, so their sum exceeds
-the wall time. The lock comparison of that run passed. Against the
-architecture's budget of 8 minutes for ``mos_sky130`` and 3 minutes for
-``make test``, the run takes 10 % and the tests 26 %. Earlier whole runs took
-26.2 s (commit 15a7d0a, 2026-12-24, seven cells, 83 tests, no benches) and
-31 s (commit a31d34d, 2026-12-25, eleven cells, 157 tests, no benches).
+In the whole run ``mos_sg13g2`` reports 20 s for DRC, 9 s for LVS, 10 s for
+pex and 66 s for the 78 bench runs, and ``mos_sky130`` 12 s, 9 s, 11 s and
+52 s for its 66; the checks overlap, so their sum exceeds the wall time. The
+lock comparison passed in both. Against the architecture's budget of 8
+minutes for each ``mos_*`` configuration and 3 minutes for ``make test``, the
+runs take 15 % and 11 % and the tests 51 %. Earlier whole runs took 26.2 s
+(commit 15a7d0a, 2026-12-24, seven cells, 83 tests, no benches), 31 s
+(commit a31d34d, 2026-12-25, eleven cells, 157 tests, no benches) and 115.4 s
+(commit c86189a, 2026-12-25, SKY130 only with its benches, 262 tests).
 
 3 Not in CI
 ===========
 
-``make attempts`` (the ``od8`` and ``od16`` attempts of the Multi-finger nMOS
-primitive, section 6) runs outside CI and fails its DRC by design; it was
-not timed. ``make split WF=3 NF=20`` took 7.2 s on commit 497b0bc,
-2026-12-25, on the whole machine (8 cores), with the package already
-installed. ``make study`` took 49.4 s on two cores in the clone of commit
-c86189a; it is the ``mos_sky130`` run and the study table. The amplifier is
+``make attempts`` and ``make attempts KIT=sg13g2`` (the ``od8`` and ``od16``
+attempts of the Multi-finger nMOS primitive, section 6) run outside CI and
+fail their DRC by design; they were not timed. ``make split WF=3 NF=20`` took
+7.2 s on commit 497b0bc, 2026-12-25, on the whole machine (8 cores), with the
+package already installed. ``make study`` took 49.4 s on two cores in the
+clone of commit c86189a; it is the ``mos_sky130`` run and the study table.
+``make study KIT=sg13g2`` took 57.7 s on two cores in the clone of commit
+f7bfd83, after the steps of section 2. The amplifier is
 not built, so the architecture's budget for it is not yet measured.
 
 4 Drawing time against finger count
