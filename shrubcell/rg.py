@@ -76,14 +76,16 @@ def _bar(resistors, device, canvas, bar, name, values):
         if not mcons:
             raise KitError(f"{device.name}: a gate bar holds no mcon")
         mcon_x = _columns(mcons)
-        _chain(resistors, f"{name}.m1.", list(mcon_x) + ends, sheet["met1"], device.kit.row["gate_metal"])
+        _chain(resistors, f"{name}.m1.", list(mcon_x) + ends, sheet["met1"],
+               device.kit.row["gate_metal"])
         _chain(resistors, f"{name}.li.", list(mcon_x) + list(licon_x), sheet["li"], y1 - y0)
         for x, count in mcon_x.items():
             resistors.append((_node(f"{name}.m1.", x), _node(f"{name}.li.", x),
                               cut["mcon"] / count))
         upper = "li"
     else:
-        _chain(resistors, f"{name}.m1.", list(licon_x) + ends, sheet["met1"], device.kit.row["gate_metal"])
+        _chain(resistors, f"{name}.m1.", list(licon_x) + ends, sheet["met1"],
+               device.kit.row["gate_metal"])
         upper = "m1"
     _chain(resistors, f"{name}.po.", list(licon_x) + fingers, sheet["poly"], y1 - y0)
     for x, count in licon_x.items():
@@ -131,18 +133,17 @@ def _network(device, values):
         cx0, edge = device.gate_strap
         middle = (cx0 + edge) / 2
         strap = edge - cx0
-        for i, bar in enumerate(bars):
-            run = bar[0] - middle
-            access.append((_node(f"bar{i}.m1.", bar[0]), f"strap{i}",
-                           sheet["met1"] * run / device.kit.row["gate_metal"]))
+        height = device.kit.row["gate_metal"]
         upper = (bars[0][1] + bars[0][3]) / 2
-        if device.gate_riser:
-            # SG13G2: the top run passes above the dummy tie and drops onto the bar
-            rx0, rx1, ry0, ry1 = device.gate_riser
-            access[-2] = (_node("bar0.m1.", bars[0][0]), "strap0",
-                          sheet["met1"] * ((rx0 + rx1) / 2 - middle) / (ry1 - ry0) +
-                          sheet["met1"] * ((ry0 + ry1) / 2 - upper) / (rx1 - rx0))
-            upper = (ry0 + ry1) / 2
+        for i, bar in enumerate(bars):
+            ohm = sheet["met1"] * (bar[0] - middle) / height
+            if i == 0 and device.gate_riser:
+                # SG13G2: the top run passes above the dummy tie and drops onto the bar
+                rx0, rx1, ry0, ry1 = device.gate_riser
+                ohm = sheet["met1"] * ((rx0 + rx1) / 2 - middle) / (ry1 - ry0) + \
+                    sheet["met1"] * ((ry0 + ry1) / 2 - upper) / (rx1 - rx0)
+                upper = (ry0 + ry1) / 2
+            access.append((_node(f"bar{i}.m1.", bar[0]), f"strap{i}", ohm))
         rise = upper - (bars[1][1] + bars[1][3]) / 2
         access.append(("strap0", "strap1", sheet["met1"] * rise / strap))
 
