@@ -265,14 +265,15 @@ On SG13G2 an island of 0.25 µm is a legal gate (Act.a is 0.15 µm) but cannot
 hold a Cont, which needs 0.30 µm (Cnt.a + 2 × Cnt.c). The attempts were made
 with ``make attempts KIT=sg13g2`` (``benches/sg13g2/od_attempts.py``,
 ``benches/sg13g2/od_models.py`` and a scratch configuration with
-``--only drc,lvs,pex``), run on commit b1dbc42, 2026-12-25, except ``od8``
-attempt 2, which is the sweep cell of the sign-off run of that commit. The
+``--only drc,lvs,pex``), run in a worktree of commit b1dbc42 on 2026-12-25,
+except ``od8`` attempt 2, which is the sweep cell of the sign-off run of that
+commit. The
 following table gives each attempt and its outcome.
 
 ===== ================================ =================================================================== ==========
 Cell  Attempt                          Outcome                                                              Area µm²
 ===== ================================ =================================================================== ==========
-od8   1 dog-bone islands of 0.25 µm,   drawn; LVS and pex pass; DRC fail: Act.b at 1267 places, as the      172.12
+od8   1 dog-bone islands of 0.25 µm,   drawn; LVS and pex pass; DRC fail: Act.b at 1267 places, as the      172.69
       strips widened to 0.30 µm,       widened strips of neighbouring islands stand 0.16 µm apart
       islands 0.21 µm apart (Act.b)
 od8   2 the same, islands 0.26 µm      drawn; DRC, LVS and pex pass in sign-off; Magic extracts 256 active  180.56
@@ -281,7 +282,7 @@ od8   2 the same, islands 0.26 µm      drawn; DRC, LVS and pex pass in sign-off
 od16  1 straight islands of 0.125 µm,  not drawable: no Cont of 160 nm fits a 0.125 µm island              (none)
       Act.a and the contact width
       lifted in a copied kit table
-od16  2 dog-bone islands of 0.125 µm,  drawn; LVS and pex pass; DRC fail: Act.a at 576 places, the         270.68
+od16  2 dog-bone islands of 0.125 µm,  drawn; LVS and pex pass; DRC fail: Act.a at 576 places, the         272.70
       Act.a lifted                     0.125 µm Activ under every gate
 od16  3 the kit's models at 0.125 µm   a figure but out of the model's range: 52.68 µA, more than the       (none)
                                        51.60 µA of 0.15 µm; 0.25 µm gives 57.43 µA and 0.4 µm 85.56 µA
