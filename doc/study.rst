@@ -198,8 +198,9 @@ the sweep, a split of two 0.5 µm gates under one 1.28 µm bar reads 5.4 % low
 Magic's rc extraction of SG13G2, as signoff runs it, gives GatPoly no
 resistance, because the kit's extract section has no resist line for it. The
 gate net of a cell then holds only its Cont cuts and Metal1: every 2 µm-finger
-cell reads 0.46 Ω, a single 2 µm finger reads its one Cont (15.00 Ω), and
-twice the finger width reads the same. The locked ``rg_error`` rows of SG13G2
+cell reads 0.46 Ω, and a single 2 µm finger reads its one Cont (15.00 Ω).
+``test_magic_gives_sg13g2_gate_poly_no_resistance`` holds that a finger of
+twice the width reads the same. The locked ``rg_error`` rows of SG13G2
 are stretch rows and print that gap (83 % to 550 %).
 
 The own extraction stands in. ``shrubcell.extract.gate`` finds the gate net in
@@ -235,7 +236,9 @@ All resistances are in ohm, and the error is the estimate against the own
 extraction. The largest is 10.51 % (``w03n1``). SG13G2's salicided GatPoly
 has 7 Ω/sq against SKY130's 48.2 Ω/sq, so a gate bar of minimum Metal1
 would hold most of a long row's gate resistance: with a 0.26 µm bar the
-estimate read 2.91, 1.88 and 2.52 Ω for ``w2n32``, ``w1n64`` and ``w05n128``.
+estimate read 2.91, 1.88 and 2.52 Ω for ``w2n32``, ``w1n64`` and ``w05n128``
+(the build table of a working tree before the change, which was never
+committed).
 The bar's Metal1 is therefore 1.09 µm tall on SG13G2 and runs under the drain
 bus, which brings the three to 2.48, 1.02 and 0.82 Ω.
 
