@@ -8,3 +8,7 @@ class LayoutError(ValueError):
 
 class KitError(ValueError):
     """A kit that shrubcell does not know, or that is missing here."""
+
+
+class StudyError(RuntimeError):
+    """An input that the study cannot read, or a figure it cannot form."""

@@ -8,7 +8,7 @@ import importlib
 import klayout.db as db
 
 from shrubcell import KitError
-from shrubcell.study.network import mean_resistance
+from shrubcell.network import mean_resistance
 
 # Distributed channel poly: one contacted end, two contacted ends
 K_ONE  = 3
@@ -206,13 +206,3 @@ def estimate(device, res="typ", extracted_res="typ"):
     return Estimate(device.name, est, access_ohm + channel / device.nf, access_ohm, channel,
                     source)
 
-
-def for_cell(cell, kit="sky130", res="typ", extracted_res="typ"):
-    """Estimate of one sweep cell by name."""
-    from shrubcell.build import SWEEP, cells
-    if kit not in SWEEP:
-        raise KitError(f"no sweep is built for kit {kit!r}")
-    for device in cells(kit):
-        if device.name == cell:
-            return estimate(device, res, extracted_res)
-    raise KitError(f"{cell!r} is no sweep cell of {kit}")

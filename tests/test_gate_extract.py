@@ -5,10 +5,9 @@
 import klayout.db as db
 import pytest
 
-from shrubcell import KitError, kits
+from shrubcell import KitError, kits, netlist, network, sweep
 from shrubcell.extract import ExtractError, gate
 from shrubcell.primitives.mos import MultiFinger
-from shrubcell.study import netlist, network
 from shrubcell.kits import sg13g2 as kit_sg13g2
 
 
@@ -92,7 +91,7 @@ def test_own_against_estimate_on_sg13g2(built_sg13g2, sg13g2):
     from shrubcell import rg
     for cell in ("w2n32", "od4", "w2n1"):
         own = gate.extract(built_sg13g2 / "gds" / f"{cell}.gds", sg13g2).rg_ohm
-        est = rg.for_cell(cell, kit="sg13g2").est_ohm
+        est = sweep.estimate(cell, kit="sg13g2").est_ohm
         assert own == pytest.approx(est, rel=0.05), cell
 
 

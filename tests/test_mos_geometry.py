@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from shrubcell import LayoutError
-from shrubcell.build import SWEEP
+from shrubcell.sweep import SWEEP
 from shrubcell.measure import read, within
 from shrubcell.primitives.mos import BORDER, MultiFinger
 

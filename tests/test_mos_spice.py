@@ -7,7 +7,7 @@ import re
 import pytest
 
 from shrubcell import sim
-from shrubcell.build import SWEEP
+from shrubcell.sweep import SWEEP
 
 TABLE = {name: (wf, nf, islands) for name, wf, nf, islands, _ in SWEEP["sky130"]}
 DEVICE = re.compile(r"^X\S+ D G S B sky130_fd_pr__nfet_01v8 W=(\S+) L=0\.15 nf=1 m=(\d+)$",

@@ -4,7 +4,7 @@
 
 import pytest
 
-from shrubcell.study import StudyError, netlist
+from shrubcell import StudyError, netlist
 
 
 @pytest.mark.parametrize("text, value", [

@@ -9,10 +9,10 @@ import sys
 import numpy as np
 import pytest
 
-from shrubcell import sim
+from shrubcell import StudyError, sim
 from shrubcell.primitives.mos import MultiFinger
-from shrubcell.study import StudyError, rf_bench
-from shrubcell.study.netlist import read
+from shrubcell.study import rf_bench
+from shrubcell.netlist import read
 
 CELL = "rfcase"
 

@@ -7,11 +7,10 @@ import shutil
 import numpy as np
 import pytest
 
-from shrubcell import KitError, rg
-from shrubcell.build import cells
+from shrubcell import KitError, StudyError, netlist, network, rg
+from shrubcell.sweep import cells
 from shrubcell.kits import sky130 as kit_sky130
 from shrubcell.primitives.mos import MultiFinger
-from shrubcell.study import StudyError, netlist, network
 from shrubcell.study.rg_bench import main as rg_bench
 
 RSH   = 48.2       # poly, ohm per square, Magic's nominal value

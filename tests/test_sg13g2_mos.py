@@ -7,7 +7,7 @@ import re
 import pytest
 
 from shrubcell import sim
-from shrubcell.build import SWEEP
+from shrubcell.sweep import SWEEP
 from shrubcell.measure import read, within
 
 TABLE = {name: (wf, nf, islands, options) for name, wf, nf, islands, options in SWEEP["sg13g2"]}

@@ -6,10 +6,10 @@ import math
 
 import pytest
 
-from shrubcell import sim
+from shrubcell import StudyError, sim
 from shrubcell.primitives.mos import MultiFinger
-from shrubcell.study import StudyError, rf_bench
-from shrubcell.study.netlist import Device, read
+from shrubcell.study import rf_bench
+from shrubcell.netlist import Device, read
 
 from test_rf_bench import CHECK_DECK, environment
 

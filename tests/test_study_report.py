@@ -6,7 +6,8 @@ import json
 
 import pytest
 
-from shrubcell.study import StudyError, report
+from shrubcell import StudyError
+from shrubcell.study import report
 
 RG = {"rg_ext_ohm": 17.08, "rg_own_ohm": 17.23, "rg_est_ohm": 16.81, "rg_layout_ohm": 13.46}
 RF = {"gm_ms": 40.0, "cgg_ff": 120.0, "cgd_ff": 30.0, "ft_eq1_ghz": 55.0, "ft_sim_ghz": 54.0,

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 from scipy import special
 
-from shrubcell.study import StudyError, yparam
+from shrubcell import StudyError
+from shrubcell.study import yparam
 
 # Ideal transconductance with fixed capacitances
 GM  = 20e-3

@@ -11,10 +11,9 @@ import sys
 import klayout.db as db
 import klayout.pex as pex
 
-from shrubcell import KitError, kits
+from shrubcell import KitError, StudyError, kits
 from shrubcell.extract import ExtractError
-from shrubcell.study import StudyError
-from shrubcell.study.network import mean_resistance
+from shrubcell.network import mean_resistance
 
 # Conductor ids of the tech stack
 POLY, LOCAL, METAL1, CONTACT, MCON = range(5)

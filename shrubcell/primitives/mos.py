@@ -9,8 +9,7 @@ import pathlib
 
 import klayout.db as db
 
-from shrubcell import LayoutError
-from shrubcell import kits
+from shrubcell import LayoutError, kits, rg
 from shrubcell.draw import Canvas
 
 GATE_ENDS = ("one", "both")
@@ -476,7 +475,6 @@ class MultiFinger:
         return self.nf * self.islands
 
     def summary(self):
-        from shrubcell import rg
         c = self.canvas or self.draw()
         x0, y0, x1, y1 = c.bbox()
         estimate = rg.estimate(self)

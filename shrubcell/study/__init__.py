@@ -1,7 +1,3 @@
 # ----------------------------------------------------------------------------
-# __init__.py      Layout-dependence study: netlists, benches, figures
+# __init__.py      Layout-dependence study: benches, figures, tables
 # ----------------------------------------------------------------------------
-
-
-class StudyError(RuntimeError):
-    """An input that the study cannot read, or a figure it cannot form."""

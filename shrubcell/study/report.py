@@ -10,7 +10,7 @@ import re
 import subprocess
 import sys
 
-from shrubcell.study import StudyError
+from shrubcell import StudyError
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 

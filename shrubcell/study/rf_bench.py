@@ -11,8 +11,8 @@ import sys
 import numpy as np
 from spicelib import RawRead
 
-from shrubcell import KitError, LayoutError, rg, sim
-from shrubcell.study import StudyError, netlist, network, yparam
+from shrubcell import KitError, LayoutError, StudyError, netlist, network, sim, sweep
+from shrubcell.study import yparam
 
 # Bias and sweeps
 VDS_V        = 1.0
@@ -284,7 +284,7 @@ def bench(cell, rg_ohm=None, environ=None, kit="sky130"):
     path = environ["SIGNOFF_NETLIST"]
     rs_ohm = network.port_resistance(netlist.read(path, cell), "S")
     if rg_ohm is None:
-        rg_ohm = rg.for_cell(cell, kit=kit, res=environ["SIGNOFF_RES"]).layout_ohm
+        rg_ohm = sweep.estimate(cell, kit=kit, res=environ["SIGNOFF_RES"]).layout_ohm
     folder = pathlib.Path(environ["SIGNOFF_DIR"]) / "rf"
     return measure(cell, path, environ["SIGNOFF_HEADER"], folder, vdd, temp_c, rg_ohm, rs_ohm,
                    kit)

@@ -6,9 +6,8 @@ import argparse
 import os
 import sys
 
-from shrubcell import KitError, LayoutError, rg
+from shrubcell import KitError, LayoutError, StudyError, netlist, network, sweep
 from shrubcell.extract import ExtractError, gate
-from shrubcell.study import StudyError, netlist, network
 
 GDS = "build/{kit}/gds/{cell}.gds"
 
@@ -21,7 +20,7 @@ def measure(cell, path, res="typ", kit="sky130", gds=None):
     ext = network.port_resistance(extracted, "G")
     rs = network.port_resistance(extracted, "S")
     # Magic extracts with its nominal values at every corner, and so does the own extraction
-    estimate = rg.for_cell(cell, kit=kit, res=res, extracted_res="typ")
+    estimate = sweep.estimate(cell, kit=kit, res=res, extracted_res="typ")
     own = gate.extract(gds or GDS.format(kit=kit, cell=cell), kit, res="typ").rg_ohm
     return {
         "rg_ext_ohm":        ext,

@@ -7,7 +7,7 @@ import math
 import numpy as np
 from scipy import constants
 
-from shrubcell.study import StudyError
+from shrubcell import StudyError
 
 # Frequency at which gm, Cgg, Cgd and gds are read
 READ_HZ = 100e6

@@ -6,7 +6,7 @@ import dataclasses
 import pathlib
 import re
 
-from shrubcell.study import StudyError
+from shrubcell import StudyError
 
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$",
                     re.IGNORECASE)

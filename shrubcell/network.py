@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from shrubcell.study import StudyError
-from shrubcell.study.netlist import in_net
+from shrubcell import StudyError
+from shrubcell.netlist import in_net
 
 
 def mean_resistance(resistors, port, terminals):
