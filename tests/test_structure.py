@@ -79,7 +79,7 @@ def test_imports_form_no_cycle():
     assert cycle(graph()) is None
 
 
-@pytest.mark.parametrize("command", ["shrubcell.build"])
+@pytest.mark.parametrize("command", ["shrubcell.build", "shrubcell.split"])
 def test_commands_are_imported_by_no_module(command):
     edges = graph()
     if command not in edges:

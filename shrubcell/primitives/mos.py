@@ -82,6 +82,9 @@ class MultiFinger:
             raise LayoutError(f"guard_ring = {guard_ring!r} must be True or False")
         if not isinstance(dogbone, bool):
             raise LayoutError(f"dogbone = {dogbone!r} must be True or False")
+        if dogbone and "bone_step" not in self.kit.row:
+            raise LayoutError(f"kit {self.kit.name} draws no dog-bone islands, so "
+                              f"dogbone=True is no option there")
 
         grid = self.kit.rule("grid")
         wf_nm = _on_grid("wf", wf, grid)

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 from spicelib import RawRead
 
-from shrubcell import KitError, LayoutError, StudyError, netlist, network, sim, sweep
+from shrubcell import KitError, LayoutError, StudyError, netlist, network, rg, sim, splits, sweep
 from shrubcell.study import yparam
 
 # Bias and sweeps
@@ -266,9 +266,10 @@ def _model_gate(conductance, kit):
     return 1.0 / conductance
 
 
-def bench(cell, rg_ohm=None, environ=None, kit="sky130"):
+def bench(cell, rg_ohm=None, environ=None, kit="sky130", device=None):
     """The bench as signoff runs it, from the SIGNOFF_* settings; `rg_ohm` stands
-    in for the layout gate resistance of a cell outside the sweep."""
+    in for the layout gate resistance of a cell outside the sweep, and an own
+    split comes as its `device`."""
     environ = os.environ if environ is None else environ
     missing = [name for name in ENVIRONMENT if not environ.get(name)]
     if missing:
@@ -283,7 +284,9 @@ def bench(cell, rg_ohm=None, environ=None, kit="sky130"):
 
     path = environ["SIGNOFF_NETLIST"]
     rs_ohm = network.port_resistance(netlist.read(path, cell), "S")
-    if rg_ohm is None:
+    if rg_ohm is None and device is not None:
+        rg_ohm = rg.estimate(device, res=environ["SIGNOFF_RES"]).layout_ohm
+    elif rg_ohm is None:
         rg_ohm = sweep.estimate(cell, kit=kit, res=environ["SIGNOFF_RES"]).layout_ohm
     folder = pathlib.Path(environ["SIGNOFF_DIR"]) / "rf"
     return measure(cell, path, environ["SIGNOFF_HEADER"], folder, vdd, temp_c, rg_ohm, rs_ohm,
@@ -300,9 +303,11 @@ def main(argv=None):
                                      description="rf_<cell> bench of the layout-dependence study")
     parser.add_argument("cell")
     parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--split", help="folder of an own split (OUT/KIT/split)")
     args = parser.parse_args(argv)
     try:
-        figures = bench(args.cell, kit=args.kit)
+        device = splits.load(args.split, args.cell, args.kit) if args.split else None
+        figures = bench(args.cell, kit=args.kit, device=device)
     except (StudyError, sim.SimError, KitError, LayoutError, OSError) as error:
         corner = os.environ.get("SIGNOFF_CORNER", "?")
         print(f"rf_{args.cell} at {corner}: {error}", file=sys.stderr)
