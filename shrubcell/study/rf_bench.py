@@ -191,6 +191,12 @@ def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm
 
     text = deck(cell, netlist_path, header_path, vdd, devices, extracted.ports, kit)
     printed = sim.run(text, folder, ["vgs_bias_v", "vth_v", "model_gate_s"], kit)
+    return read_run(folder, printed, devices, vdd, temp_c, rg_ohm, rs_ohm, kit)
+
+
+def read_run(folder, printed, devices, vdd, temp_c, rg_ohm, rs_ohm, kit="sky130"):
+    """The figures of one run from its raw files in `folder` and the values ngspice printed."""
+    folder = pathlib.Path(folder)
     rg_model = _model_gate(printed["model_gate_s"], kit)
 
     # gm peak and VGS - VTH, VTH being the mean model vth of the channel devices
@@ -209,7 +215,8 @@ def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm
     gate, drain = Raw(folder, "ac_gate.raw"), Raw(folder, "ac_drain.raw")
     frequency = gate.wave("frequency").real
     if not np.array_equal(frequency, drain.wave("frequency").real):
-        raise StudyError("the two AC runs have different frequencies")
+        raise StudyError(f"the two AC runs have different frequencies in {gate.path} "
+                         f"and {drain.path}")
     y11, y21 = -gate.wave("i(vg)"), -gate.wave("i(vd)")
     y12, y22 = -drain.wave("i(vg)"), -drain.wave("i(vd)")
     small = yparam.small_signal(frequency, y11, y12, y21, y22)
@@ -226,7 +233,7 @@ def measure(cell, netlist_path, header_path, folder, vdd, temp_c, rg_ohm, rs_ohm
         for vector in _noise_vectors(device, kit):
             density = noise.wave(vector)
             if density.size != 1:
-                raise StudyError(f"noise.raw has {density.size} points, not one")
+                raise StudyError(f"{noise.path} has {density.size} points, not one")
             s_id += float(density.real[0]) ** 2
     gamma = yparam.gamma(s_id, gd0, temp_c)
 
