@@ -117,6 +117,11 @@ class Raw:
         except Exception as error:
             raise StudyError(f"{self.path} cannot be read: {error}") from error
 
+        # Refuse a file without a plot, because RawRead reads one that is cut in
+        # its header without an error
+        if not self.data.get_trace_names():
+            raise StudyError(f"{self.path} cannot be read: it holds no plot")
+
     def wave(self, name):
         try:
             return self.data.get_trace(name).get_wave()
