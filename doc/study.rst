@@ -322,6 +322,116 @@ at most 5.99 % (``w2n32`` at ``ff_cold``) against the locked 10 %. fMAX and Rn
 carry the model's own gate resistance of 1.5655 Ω beside the layout value,
 which is of the same size on SG13G2 (1.92 Ω for ``w2n32`` at ``tt``).
 
+3.3 SG13G2 schematic against extracted
+--------------------------------------
+
+The kit's ``sg13_lv_nmos`` takes an instance parameter ``pre_layout``, which
+is 1 by default and then adds a layout allowance to the device (9 nm more
+overlap length and 20 nm more charge length in the kit's MOS parameter
+library). Magic writes ``pre_layout=0`` on the extracted devices. The setting
+behind each SG13G2 figure of this report is listed in the following table.
+
+=============================================== ================================= ===============
+Figures                                         Netlist                           ``pre_layout``
+=============================================== ================================= ===============
+RF figures and trends (sections 3.2, 4 and 7)   extracted by Magic                0
+narrow-finger currents (section 4)              one device line of                1 (kit default)
+                                                ``benches/sg13g2/od_models.py``
+noise check of ``rf13case`` (section 7)         drawn netlist of the primitive    1 (kit default)
+schematic rows of this section                  ``view`` and ``fingers``          as listed
+=============================================== ================================= ===============
+
+A schematic figure therefore uses the kit default of 1 unless its netlist sets
+the parameter, and the SPICE view that the primitive writes does not set it.
+The setting leaves gm unchanged in all rows below, as it moves only the
+overlap and charge lengths, and it is not expected to change the DC currents
+of section 4.
+
+``benches/sg13g2/prelayout.py`` runs the rf bench of section 1 on two
+schematic forms of ``w2n32`` at both settings and reads the extracted
+``w2n32`` from the bench log of a signoff run. ``view`` is the primitive's
+SPICE view, one line of ``ng=32``. ``fingers`` is 32 devices of ``ng=1``, the
+form in which Magic writes the extracted netlist. Each header holds the kit's
+MOS corner library, the temperature and the supply of its corner. Because
+the schematic forms have no source resistance, their fMAX and Rn are not
+used.
+
+The kit divides the outer fringe capacitance CFRW of ``sg13_lv_nmos``
+(2e-16 F/m at ``rfmode = 0``) by ``ng``. The ``ng=32`` line thus keeps the
+fringe of a single 2 µm finger, 0.4 fF a side, where 32 single-finger devices
+carry 12.8 fF a side. This accounts for the 24.7 fF of Cgg between the two
+forms at either setting at ``tt``, before any layout is drawn, and
+``test_forms_differ_by_the_outer_fringe`` holds it on four fingers. The
+extracted netlist has the form of ``fingers``, so only ``fingers`` at
+``pre_layout=0`` compares like for like with it.
+
+The figures at ``tt`` (1.2 V, 27 °C) are listed in the following table. All
+netlists are biased at VDD.
+
+=============== =============== ======== ======== ======= ======= =======
+Netlist         ``pre_layout``  fT eq.1  fT sim   Cgg     Cgd     gm
+                                (GHz)    (GHz)    (fF)    (fF)    (mS)
+=============== =============== ======== ======== ======= ======= =======
+``view``        1 (kit default) 101.5    109.0    92.9    28.6    56.35
+``view``        0               149.7    160.4    63.1    19.9    56.35
+``fingers``     1 (kit default) 81.4     86.6     117.5   40.9    56.35
+``fingers``     0               109.8    116.1    87.8    32.2    56.35
+extracted       0               95.1     101.0    96.4    35.0    53.69
+=============== =============== ======== ======== ======= ======= =======
+
+The figures at the two extremes are listed in the following table. All
+netlists are biased at VDD at ``ss_hot``. At ``ff_cold`` the schematic forms
+are biased at their gm peak at 1.31 V and the extracted cell at 1.30 V.
+
+=============== =============== ================================= =================================
+Netlist         ``pre_layout``  ``ss_hot``: fT eq.1, fT sim, Cgg, ``ff_cold``: fT eq.1, fT sim,
+                                gm                                Cgg, gm
+=============== =============== ================================= =================================
+``view``        1 (kit default) 70.8, 76.1, 86.8, 36.80           127.1, 136.3, 98.5, 74.57
+``view``        0               104.4, 111.8, 59.0, 36.80         187.5, 200.5, 67.0, 74.57
+``fingers``     1 (kit default) 56.0, 59.6, 111.4, 36.80          103.1, 109.4, 123.2, 74.57
+``fingers``     0               75.2, 79.4, 83.7, 36.80           139.6, 147.4, 91.6, 74.57
+extracted       0               65.8, 69.5, 92.5, 35.65           119.3, 126.9, 100.0, 69.69
+=============== =============== ================================= =================================
+
+Units are GHz, GHz, fF and mS. The extracted fT is compared with each
+schematic in the following table, in per cent of the schematic figure, by
+equation (1) first and by simulation second.
+
+================================ ============== ============== ==============
+Schematic                        ``tt``         ``ss_hot``     ``ff_cold``
+================================ ============== ============== ==============
+``fingers``, 0 (like for like)   −13.4, −13.0   −12.6, −12.5   −14.5, −13.9
+``view``, 0                      −36.4, −37.0   −37.0, −37.9   −36.4, −36.7
+``view``, 1 (kit default)        −6.3, −7.4     −7.2, −8.7     −6.1, −6.9
+``fingers``, 1 (kit default)     +16.9, +16.7   +17.4, +16.7   +15.8, +16.0
+================================ ============== ============== ==============
+
+Like for like, the layout costs ``w2n32`` 13.4 % of fT by equation (1) at
+``tt`` (109.8 to 95.1 GHz) and 13.0 % of the simulated fT (116.1 to
+101.0 GHz), and 12.5 % to 14.5 % over the three corners. The extracted wiring
+adds 8.6 fF of Cgg (87.8 to 96.4 fF), 2.8 fF of it between gate and drain,
+and gm falls 4.7 % (56.35 to 53.69 mS) behind the extracted wiring
+resistance. Against ``view`` at ``pre_layout=0`` the extracted cell reads
+36.4 % lower by equation (1), but 24.7 fF of that gap in Cgg is the fringe
+that the kit divides by ``ng`` and not the layout.
+
+The kit default adds 29.7 fF of Cgg to either form at ``tt`` and leaves gm
+unchanged. That is about 3.5 times what the layout adds, so ``fingers`` at the
+default reads 14.4 % below the extracted fT by equation (1) (81.4 against
+95.1 GHz) and 14.3 % below it in simulation (86.6 against 101.0 GHz). The
+primitive's ``view`` at the default reads 6.7 % and 8.0 % above it (101.5 and
+109.0 GHz), because the fringe that it lacks offsets most of the allowance.
+The default thus puts a schematic fT below the extracted figure in one form
+and above it in the other, and a schematic fT of SG13G2 must name both its
+form and its setting.
+
+The figures of this section come from ``benches/sg13g2/prelayout.py`` run on
+commit 50f619a on 2026-12-25, against the signoff run of ``mos_sg13g2`` made
+on the same commit and date (``signoff run signoff/mos_sg13g2.toml``, verdict
+SIGNOFF OPEN through pending rows only). The extracted figures of that run
+equal those of section 3.2.
+
 4 Trends of the reference
 =========================
 
