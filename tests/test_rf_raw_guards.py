@@ -33,6 +33,8 @@ FAULTS = {
                                            r".*ac_drain\.raw"),
     "noise_plot_type":    ("noise.raw",    r"noise\.raw holds no noise spectrum"),
     "noise_points":       ("noise.raw",    r"noise\.raw has 2 points, not one"),
+    "noise_frequency":    ("noise.raw",    r"noise\.raw is at 2e\+07 Hz, not at the bench's "
+                                           r"1e\+07 Hz"),
 }
 
 

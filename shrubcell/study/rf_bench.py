@@ -240,6 +240,10 @@ def read_run(folder, printed, devices, vdd, temp_c, rg_ohm, rs_ohm, kit="sky130"
             if density.size != 1:
                 raise StudyError(f"{noise.path} has {density.size} points, not one")
             s_id += float(density.real[0]) ** 2
+    spot = noise.wave("frequency").real
+    if not math.isclose(float(spot[0]), NOISE_HZ, rel_tol=1e-9):
+        raise StudyError(f"{noise.path} is at {float(spot[0]):g} Hz, not at the bench's "
+                         f"{NOISE_HZ:g} Hz")
     gamma = yparam.gamma(s_id, gd0, temp_c)
 
     return {

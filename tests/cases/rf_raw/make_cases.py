@@ -60,10 +60,18 @@ def noise_points(folder):
     path.write_text(text.rstrip("\n") + "\n\n" + second)
 
 
+def noise_frequency(folder):
+    """noise.raw holds its one point at twice the bench's frequency."""
+    path = folder / "noise.raw"
+    hz = re.search(r"Values:\n 0\t(\S+)\n", path.read_text()).group(1)
+    _edit(path, f"Values:\n 0\t{hz}\n", f"Values:\n 0\t{2 * float(hz):.15e}\n")
+
+
 CASES = {"control":            None,
          "frequency_mismatch": frequency_mismatch,
          "noise_plot_type":    noise_plot_type,
-         "noise_points":       noise_points}
+         "noise_points":       noise_points,
+         "noise_frequency":    noise_frequency}
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ folders and need neither ngspice nor signoff.
 
 ## 1 Cases
 
-The four folders and the result that `read_run` gives on each are listed below.
+The five folders and the result that `read_run` gives on each are listed below.
 
 | Folder               | Doctored file  | Result of `read_run`                                   |
 |----------------------|----------------|--------------------------------------------------------|
@@ -16,6 +16,7 @@ The four folders and the result that `read_run` gives on each are listed below.
 | `frequency_mismatch` | `ac_drain.raw` | StudyError, the two AC runs have different frequencies |
 | `noise_plot_type`    | `noise.raw`    | StudyError, the file holds no noise spectrum           |
 | `noise_points`       | `noise.raw`    | StudyError, the file has 2 points, not one             |
+| `noise_frequency`    | `noise.raw`    | StudyError, the point is not at the bench's 10 MHz     |
 
 ## 2 Files of a case
 
@@ -44,8 +45,10 @@ of 20, which keeps the files small, and `set filetype=ascii` makes the raw files
 bench itself writes binary raw files.
 
 The script `make_cases.py` beside this note ran the deck once, copied its raw files into all
-four folders and then doctored three of them. Every undoctored file is therefore identical in
-all four folders. The commands were run from the checkout root.
+five folders and then doctored four of them. Every undoctored file is therefore identical in
+all five folders. The commands were run from the checkout root. The folder
+`noise_frequency` came later: the script's `noise_frequency` edit was applied to a copy of
+`control`, without a new ngspice run, and a new run of the script writes it with the others.
 
 ```sh
 python3 -m pytest -q tests/test_rf_bench.py --basetemp=/tmp/rf
@@ -63,6 +66,7 @@ The script made the edits listed below and nothing else.
 | `frequency_mismatch` | The frequency of the last point of `ac_drain.raw` is doubled, to 2 THz.           |
 | `noise_plot_type`    | The Plotname of `noise.raw` is "Integrated Noise", the other plot of `.noise`.    |
 | `noise_points`       | `noise.raw` has No. Points 2 and a second point at 20 MHz that repeats the first. |
+| `noise_frequency`    | The one point of `noise.raw` is at 20 MHz, twice the bench's frequency.           |
 
 ## 5 Use
 
