@@ -364,3 +364,147 @@ commit b1dbc42 on 2026-12-25.
      - low
      - the gate is biased at VDD and ``vgs_at_vdd = 1`` is printed, as in G4
      - ``rf_<cell>`` in the ``mos_sg13g2`` run
+
+6 Cases from trying splits and the study as a new user
+======================================================
+
+The project was tried as a new user would on commit 08d22ed, with the
+README's commands, builds and splits of both kits and second computations of
+the study's figures. The cases found are listed in the following table. Each
+was written as a test before it was mended. Runs named here were made on
+2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - ``make split`` stops after DRC, LVS and extraction, so a split gets no gm, Cgg, fT,
+       fMAX or Rn
+     - high
+     - the scratch configuration holds the split's ``rg`` and ``rf`` benches and the study
+       rows of ``w2n32``; ``signoff run --only drc,lvs,pex,spec`` at the kit's three corners,
+       then the study's table
+     - ``test_one_name_on_both_kits``, ``test_study_table_at_every_corner``,
+       ``test_split_rows_are_those_of_a_sweep_cell``; ``make split WF=3 NF=20`` on both kits
+       (CI budget, section 3)
+   * - N2
+     - a SKY130 and an SG13G2 split of one name share ``build/extracted/NAME.spice``, and the
+       second replaces the first without a word
+     - high
+     - every path of a split carries the kit and the name: ``build/KIT/split/extracted``,
+       ``build/signoff/split_KIT_NAME``
+     - ``test_one_name_on_both_kits``, ``test_rerun_says_it_replaces``
+   * - N3
+     - ``NAME`` is pasted into the recipe's shell: ``NAME=x;touch marker`` creates
+       ``marker``
+     - high
+     - make expands and exports no user variable; each reaches the command as one
+       ``NAME=VALUE`` word through its own exported copy; a name is a letter, then letters,
+       digits and ``_``; ``KIT`` and ``BUILD`` are checked by make for every target
+     - ``test_make_passes_name_as_one_word`` (``;``, ``$(shell …)``, back quotes, quotes),
+       ``test_make_refuses_before_drawing``, ``test_build_folder_of_plain_characters``
+   * - N4
+     - two splits of one name started together: one ends in ``SIGNOFF ERROR``, the other
+       passes with the other run's device
+     - high
+     - a lock per kit and name, held by the run and released with its process; a re-run of
+       a finished name says that it replaces the files
+     - ``test_second_run_of_a_name_refused``, ``test_rerun_says_it_replaces``
+   * - N5
+     - ``DOGBONE=yes`` on SKY130 is dropped without a message; ``RING=No`` draws the ring
+     - medium
+     - the primitive refuses ``dogbone`` on a kit without dog-bone islands; a split refuses it
+       on an island that holds a contact; ``RING`` and ``DOGBONE`` take ``yes`` or ``no``
+     - ``test_refusal_names_the_make_variable`` (``DOGBONE=yes``, ``RING=No``,
+       ``DOGBONE=Yes``, SG13G2 contacted island), ``test_split_refused``,
+       ``test_sg13g2_dogbone_on_a_contacted_island_refused``
+   * - N6
+     - ``--wf 1 --nf 100000`` prints nothing for over 600 s
+     - medium
+     - SCALING_FIX
+     - SCALING_TEST
+   * - N7
+     - ``make plots`` without matplotlib rewrites the committed figures, then fails with a
+       ``ModuleNotFoundError``
+     - medium
+     - the recipe looks for matplotlib first; matplotlib is a declared dependency
+     - ``test_no_matplotlib_writes_nothing``, ``test_matplotlib_is_a_declared_dependency``
+   * - N8
+     - errors seen through ``make split`` name Python options (``--name``,
+       ``dogbone=True``, ``--out``)
+     - low
+     - the split command checks every variable itself and names the primitive's parameters
+       as make variables
+     - ``test_refusal_names_the_make_variable`` (25 refusals, none with a Python spelling),
+       ``test_messages_translated_in_both_orders``
+   * - N9
+     - ``WF=2 NF=4`` with ``GATE_ENDS=both`` or ``RING=no`` alone is refused, because the
+       default name is a sweep cell's
+     - low
+     - a default name always carries the gate length (``w2n4_l0p15_both``), which no sweep
+       cell's name does
+     - ``test_no_default_name_is_a_sweep_cell`` (both kits),
+       ``test_option_alone_on_a_sweep_size_is_built``
+   * - N10
+     - the README says that ``make`` signs off the sweep, while its verdict is
+       ``SIGNOFF OPEN``
+     - low
+     - the README states the verdict and the pending rows behind it
+     - none needed (a statement of the document)
+   * - N11
+     - three imports point back up: ``build`` ← ``rg``, and ``study.network`` ← ``rg`` and
+       ``extract.gate``
+     - low
+     - sweep table in ``shrubcell/sweep.py``; netlist reader and network solver at the
+       package's root
+     - ``tests/test_structure.py`` (no cycle, no module imports a command, no low module
+       imports a bench)
+   * - N12
+     - a one-cell build reads the kit's layer file once for every sweep cell
+     - low
+     - KITCACHE_FIX
+     - KITCACHE_TEST
+   * - N13
+     - three guards of the ``rf`` bench are reached by no test; a raw file cut in its header
+       crashed the bench with an ``AttributeError``, and a noise point at another frequency
+       passed
+     - medium
+     - the raw files are read apart from the ngspice run; a file without a plot and a noise
+       point off 10 MHz fail as ``StudyError``
+     - ``test_rf_raw_guards.py`` on the stored runs of ``tests/cases/rf_raw`` (a control and
+       four doctored cases, missing and cut files)
+   * - N14
+     - ``sg13_lv_nmos`` defaults to ``pre_layout=1`` and the extracted devices carry
+       ``pre_layout=0``, so a schematic fT is not comparable with the extracted one
+     - medium
+     - Layout-dependence study of multi-finger nMOS, section 3.3: the setting of every
+       SG13G2 figure, and the layout's cost like for like (13.4 % of fT at ``tt``)
+     - ``test_sg13g2_prelayout.py``; ``benches/sg13g2/prelayout.py`` against the
+       ``mos_sg13g2`` run of commit 50f619a
+   * - N15
+     - found here: the SG13G2 SPICE view, one line of ``ng = 32``, holds the outer fringe
+       of a single finger, because the kit divides CFRW by ``ng``; it reads 24.7 fF less Cgg
+       than 32 devices of ``ng = 1`` at ``tt``
+     - medium
+     - none yet: the view keeps the form of the architecture's section 4, which LVS
+       compares; a schematic fT of SG13G2 names its form (study, section 3.3)
+     - ``test_forms_differ_by_the_outer_fringe``
+   * - N16
+     - found here: the split ``w3n20_l0p15`` on SKY130 reads ``ft_error`` of 10.68 % at
+       ``ff_cold``, past the study's 10 %
+     - low
+     - none: the split is held to the study's rows, and its run ends in ``SIGNOFF FAIL``
+       after the table
+     - ``make split WF=3 NF=20`` (CI budget, section 3)
+   * - N17
+     - found here: an SG13G2 split of ``WF=1 NF=2`` reads ``rg_own_error`` of 20.85 % at
+       every corner, past the study's 20 %
+     - low
+     - none yet; the own extraction and the estimate part on a two-finger bar, as in G2
+     - ``python3 -m shrubcell.split KIT=sg13g2 WF=1 NF=2`` on commit de7333d

@@ -10,59 +10,74 @@ primitives on both kits.
 Two commands set up a new machine and check it.
 
 ```sh
-make                # installs the Python packages, builds every SKY130 cell, signs off the sweep, prints the study table
+make                # installs the Python packages, builds every SKY130 cell, runs the sweep's sign-off, prints the study table
 make KIT=sg13g2     # the same on IHP SG13G2
 make test           # pytest
 ```
+
+The sign-off run that `make` starts ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`, so the sweep
+is not signed off. The rows of the reference cells that a kit cannot draw (`od8` and `od16` on
+SKY130, `od16` on SG13G2) have no figure and fail, and so does the locked `rg_order_wf` goal on
+SG13G2, whose figure signoff's Magic extraction cannot form (a `tool:` row). Each of these
+failures is listed with its reason in `signoff/pending`, which is what makes the verdict OPEN
+and not FAIL.
 
 `make sweep` only builds the cells of `KIT` and prints their table, with both gate resistance
 figures of each cell. They are also written beside the GDS and SPICE, in
 `build/KIT/figures/CELL.txt`.
 
-`make all` builds the cells of both kits. `.ci/run` is what CI runs; it signs off
-`mos_sky130` and `mos_sg13g2` whole and passes with an empty HOME
-(`HOME=$(mktemp -d) bash .ci/run`).
+`make all` builds the cells of both kits. `.ci/run` is what CI runs. It runs `signoff run`
+whole on `mos_sky130` and `mos_sg13g2`, fails on any verdict but PASS or OPEN, and passes with
+an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). The variables `KIT` (`sky130` or `sg13g2`),
+`BUILD` (one folder name, default `build`) and `DATE` are taken as written and reach each
+command as one word.
 
 ## 2 Own splits
 
-A device split of one's own is built, checked and extracted with one command, outside CI. `WF`
-and `NF` are needed; `KIT`, `L`, `ISLANDS`, `GATE_ENDS`, `DUMMIES`, `RING=no`, `DOGBONE=yes` and
-`NAME` are optional and take the primitive's defaults. The same build is
-`python3 -m shrubcell.build --wf 3 --nf 20`, with `--kit --l --islands --gate-ends --dummies
---no-ring --dogbone --name`, and refuses what the primitive refuses. On SG13G2 an island under
-0.30 µm is drawn only with `DOGBONE=yes`, for example
-`make split KIT=sg13g2 WF=1.5 NF=6 ISLANDS=6 DOGBONE=yes`.
+A device split of one's own is built, checked, extracted and simulated with one command,
+outside CI.
 
 ```sh
 make split WF=3 NF=20
 ```
 
-The split's GDS and SPICE go to `build/KIT/split/`, beside a scratch sign-off configuration
-that includes the kit's locked sweep limits. The run checks DRC, LVS and extraction only, so its
-verdict is `SIGNOFF PARTIAL`, and a split is never signed off. The extracted netlist,
-`build/extracted/NAME.spice`, is the one to simulate. The output below is from commit 497b0bc
-on 2026-12-25, where the run took 7.2 s with the package already installed.
+The variables of `make split` are listed in the following table. Each value reaches the
+command as one word and is never expanded by make or by the shell. A value outside the table is
+refused before anything is drawn, and the message names the variable.
 
-```text
-cell            WF um   L um    NF  islands  island um   area um2  devices  Rg est ohm  Rg layout ohm
------------------------------------------------------------------------------------------------------
-w3n20               3   0.15    20        1          3       92.6       20       34.55          26.52
-Rg from /opt/pdk/sky130A/libs.tech/magic/sky130A.tech, extract section, variant ()
-configuration build/sky130/split/w3n20.toml
-signoff 1.6c: split_w3n20 (analog, sky130); logs in build/signoff/split_w3n20
-PASS  lvs          1 of 1 items passed, 1 s
-PASS  pex          1 of 1 items passed, 2 s
-PASS  drc          1 of 1 items passed, 4 s
-        note: density rules run only on cells with density = true
-        note: antenna rules are not run
-figures: w3n20.area_um2=92.62
-SIGNOFF PARTIAL split_w3n20 (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
-wrote build/extracted/w3n20.spice
-```
+| Variable    | Value                                                         | Default                      |
+|-------------|---------------------------------------------------------------|------------------------------|
+| `WF`        | finger width, µm                                              | needed                       |
+| `NF`        | finger count                                                  | needed                       |
+| `KIT`       | `sky130` or `sg13g2`                                          | `sky130`                     |
+| `L`         | gate length, µm                                               | the kit's minimum            |
+| `ISLANDS`   | diffusion islands per finger                                  | 1                            |
+| `GATE_ENDS` | `one` or `both`                                               | `one`                        |
+| `DUMMIES`   | dummy gates at each end                                       | 2                            |
+| `RING`      | `yes`, or `no` for a tap strip                                | `yes`                        |
+| `DOGBONE`   | `yes` or `no`; `yes` on SG13G2 for islands under 0.30 µm only | `no`                         |
+| `NAME`      | a letter, then letters, digits and `_`; no sweep cell's name  | from the parameters          |
+| `BUILD`     | build folder of letters, digits and `_ . / -`                 | `build`                      |
 
-A split may not take the name of a sweep cell, because both would be extracted to the same file.
-The study benches run on the sweep cells only, so a split gets its gate resistance estimate from
-the build but no rf figures.
+A default name always carries the gate length (`w3n20_l0p15`), which no sweep cell's name
+does. The run draws the split and writes its GDS, SPICE, figures and parameters under
+`build/KIT/split/`, with a scratch sign-off configuration `build/KIT/split/NAME.toml`. The
+configuration takes the kit's corners from the locked sweep limits and holds the split to the
+study rows of the sweep cell `w2n32` (`rg_error`, `ft_error`, on SG13G2 `rg_own_error`, and
+the stretch rows). `signoff run --only drc,lvs,pex,spec` then checks DRC and LVS, extracts
+with `rc`, and runs the `rg` and `rf` benches at the kit's three corners, with logs in
+`build/signoff/split_KIT_NAME`. The study's table is printed for each corner, and `signoff
+extract` writes the netlist to simulate, `build/KIT/split/extracted/NAME.spice`.
+
+The verdict is `SIGNOFF PARTIAL` when every row holds, and a split is never signed off. Where
+a row fails, the verdict is `SIGNOFF FAIL` and `make` exits non-zero after the table and the
+extracted netlist are written. Every path carries the kit and the name, so a split never
+replaces another kit's. A second run of a name whose run is in progress is refused, and a
+re-run of a finished name replaces its files and says so. `python3 -m shrubcell.build --wf 3
+--nf 20`, with `--kit --l --islands --gate-ends --dummies --no-ring --dogbone --name`, only
+draws the split and writes its views and configuration.
+
+SPLIT_OUTPUT
 
 ## 3 Study
 
@@ -72,9 +87,9 @@ network, extracts the gate net from the GDS with the own extraction, and compare
 estimate of `shrubcell.rg`; on SG13G2 Magic's extraction gives the gate poly no resistance, and
 the own extraction stands in. The `rf_<cell>` bench simulates the extracted netlist and prints gm,
 Cgg, Cgd, gds, fT, fMAX, Rn and their bias. `make plots KIT=... DATE=YYYY-MM-DD`, on a committed
-tree after `make study`, writes `doc/study/figures_KIT.csv` and the trend plots; it needs
-matplotlib (`python3 -m pip install matplotlib`), which CI does not use. Run times are given in
-the CI budget document.
+tree after `make study`, writes `doc/study/figures_KIT.csv` and the trend plots. It needs
+matplotlib, which `make install` brings with the package, and looks for it before it writes
+anything. CI does not run it. Run times are given in the CI budget document.
 
 ## 4 Tools
 
@@ -95,22 +110,29 @@ off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, whi
 
 ## 5 Layout
 
-The library is laid out as shown below.
+The library is laid out as shown below, from the bottom up, and its imports point only down
+the table. `tests/test_structure.py` holds that they form no cycle and that nothing imports
+the two commands.
 
-| Path                    | Contents |
-|-------------------------|----------|
-| `shrubcell/kits/`       | kit tables: layers read from the kit's layer file, rule distances with their rule names and sources, row geometry, resistances |
-| `shrubcell/draw/`       | rectangles, cut arrays and labels |
-| `shrubcell/primitives/` | `mos.py`, the multi-finger, multi-island MOS |
-| `shrubcell/build.py`    | the sweep cells and their table, and own splits |
-| `shrubcell/rg.py`       | gate resistance estimate from the drawn cell and the kit's Magic tech file |
-| `shrubcell/extract/`    | own gate net extraction from the GDS (klayout.db and `klayout.pex`) |
-| `shrubcell/study/`      | extracted netlist reader, resistor network solver, `rg` and `rf` benches, study table |
-| `benches/sky130/`       | `od8`/`od16` attempts (`make attempts`, outside CI), the island-gap weight bench and the drawing-time benchmark |
-| `benches/sg13g2/`       | `od8`/`od16` attempts and narrow fingers in the models (`make attempts KIT=sg13g2`, outside CI) |
-| `signoff/`              | one configuration per design, the locked limits and `pending` |
-| `tests/`                | pytest |
-| `doc/`                  | datasheets, the study report and its plot script, the design review |
+| Path                      | Contents |
+|---------------------------|----------|
+| `shrubcell/kits/`         | kit tables, loaded by name: layers read from the kit's layer file, rule distances with their rule names and sources, row geometry, resistances |
+| `shrubcell/draw/`         | rectangles, cut arrays and labels |
+| `shrubcell/netlist.py`    | reader of extracted SPICE netlists |
+| `shrubcell/network.py`    | resistor network solver for equal terminal currents |
+| `shrubcell/rg.py`         | gate resistance estimate from the drawn cell and the kit's Magic tech file |
+| `shrubcell/primitives/`   | `mos.py`, the multi-finger, multi-island MOS |
+| `shrubcell/sweep.py`      | the sweep cells of the study |
+| `shrubcell/splits.py`     | own splits: names, views, parameters and the scratch sign-off configuration |
+| `shrubcell/extract/`      | own gate net extraction from the GDS (klayout.db and `klayout.pex`) |
+| `shrubcell/study/`        | `rg` and `rf` benches, Y-parameter figures, study table |
+| `shrubcell/build.py`      | build command: the sweep cells and their table, or one split's views |
+| `shrubcell/split.py`      | `make split` command: one split built, checked, simulated and extracted |
+| `benches/sky130/`         | `od8`/`od16` attempts (`make attempts`, outside CI), the island-gap weight bench and the drawing-time benchmark |
+| `benches/sg13g2/`         | `od8`/`od16` attempts and narrow fingers in the models (`make attempts KIT=sg13g2`, outside CI), the schematic against the extracted `w2n32` (`prelayout.py`) |
+| `signoff/`                | one configuration per design, the locked limits and `pending` |
+| `tests/`                  | pytest; `tests/cases/` holds own inputs |
+| `doc/`                    | datasheets, the study report and its plot script, the design review |
 
 Generated layouts and netlists go to `build/`, which git ignores.
 
