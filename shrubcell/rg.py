@@ -2,6 +2,7 @@
 # rg.py      Gate resistance of a drawn multi-finger device
 # ----------------------------------------------------------------------------
 
+import bisect
 import dataclasses
 import importlib
 
@@ -100,11 +101,13 @@ def _bar(resistors, device, canvas, bar, name, values):
     if len(fingers) > 1 and x1 - x0 > y1 - y0:
         drop = 0.0
     share = max(device.l_nm, (x1 - x0) / len(fingers))
+    columns = sorted(licon_x)
     stubs = {}
     for x in fingers:
         stubs[x] = f"{name}.stub.{x}"
         left, right = x - share / 2, x + share / 2
-        feeds = sorted({x} | {c for c in licon_x if left <= c <= right})
+        near = columns[bisect.bisect_left(columns, left):bisect.bisect_right(columns, right)]
+        feeds = sorted({x} | set(near))
         bounds = [left] + [(a + b) / 2 for a, b in zip(feeds, feeds[1:])] + [right]
         for feed, a, b in zip(feeds, bounds, bounds[1:]):
             resistors.append((_node(f"{name}.po.", feed), stubs[x],
