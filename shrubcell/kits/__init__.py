@@ -7,6 +7,7 @@ import importlib
 import os
 import pathlib
 import re
+import types
 
 from shrubcell import KitError
 
@@ -25,6 +26,11 @@ class Kit:
     rule_file: str = ""    # where rules without their own source were read
     finger_param: str = "" # the model's finger count, where it has one (no bins)
 
+    def __post_init__(self):
+        # one Kit is shared by every caller of load(), so its tables are read-only
+        for field in ("layers", "rules", "row"):
+            object.__setattr__(self, field, types.MappingProxyType(dict(getattr(self, field))))
+
     def rule(self, key):
         return self.rules[key][0]
 
@@ -40,6 +46,43 @@ class Kit:
         """True where a local interconnect (SKY130 li) lies between contact and metal 1."""
         return "li" in self.layers
 
+
+# ----------------------------------------------------------------------------
+# Tables read once per process
+# ----------------------------------------------------------------------------
+
+_KEPT = {}
+
+
+def _stamp(path):
+    """Resolved path, size and modification time of a file; None where it is missing."""
+    try:
+        status = path.stat()
+    except OSError:
+        return None
+    return str(path.resolve()), status.st_size, status.st_mtime_ns
+
+
+def once(kind, paths, read):
+    """read() for the files at `paths`, kept for the process. A failure is not
+    kept, and a file that moves or changes size or time is read again."""
+    stamps = tuple(_stamp(pathlib.Path(path)) for path in paths)
+    if None in stamps:
+        return read()
+    key = (kind, stamps)
+    if key not in _KEPT:
+        _KEPT[key] = read()
+    return _KEPT[key]
+
+
+def forget():
+    """Drops every kept table; for tests that edit a kit file in place."""
+    _KEPT.clear()
+
+
+# ----------------------------------------------------------------------------
+# Kit files
+# ----------------------------------------------------------------------------
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "")
@@ -86,13 +129,13 @@ class Resistance:
     source: str
 
 
-def magic_resistances(tech, variant, resist, contact):
-    """Values of one variant of the extract section, in ohm; Magic writes milliohm.
-    `resist` and `contact` map own keys to the layer lists that Magic names."""
+def _extract_entries(tech):
+    """resist and contact lines of the extract section, each with the variant
+    groups of the variants line above it (None before the first one)."""
     if not tech.is_file():
         raise KitError(f"Magic tech file {tech} is missing")
-    section, active = False, False
-    found = {}
+    section, groups = False, None
+    entries = []
     for line in tech.read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -103,11 +146,20 @@ def magic_resistances(tech, variant, resist, contact):
         if words == ["end"]:
             break
         if words[0] == "variants":
-            names = re.findall(r"\(([^)]*)\)|(\*)", " ".join(words[1:]))
-            active = any(star or name == variant for name, star in names)
+            groups = tuple(re.findall(r"\(([^)]*)\)|(\*)", " ".join(words[1:])))
             continue
-        if active and words[0] in ("resist", "contact") and len(words) >= 3:
-            found.setdefault((words[0], words[1]), words[2])
+        if words[0] in ("resist", "contact") and len(words) >= 3:
+            entries.append((groups, words[0], words[1], words[2]))
+    return tuple(entries)
+
+
+def magic_resistances(tech, variant, resist, contact):
+    """Values of one variant of the extract section, in ohm; Magic writes milliohm.
+    `resist` and `contact` map own keys to the layer lists that Magic names."""
+    found = {}
+    for groups, kind, layers, text in once("magic extract", [tech], lambda: _extract_entries(tech)):
+        if groups and any(star or name == variant for name, star in groups):
+            found.setdefault((kind, layers), text)
     sheet, cut = {}, {}
     for table, kind, keys in ((sheet, "resist", resist), (cut, "contact", contact)):
         for key, layers in keys.items():

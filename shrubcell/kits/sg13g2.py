@@ -6,7 +6,7 @@ import json
 import re
 
 from shrubcell import KitError
-from shrubcell.kits import Kit, Resistance, magic_resistances, pdk_root, read_lyp
+from shrubcell.kits import Kit, Resistance, magic_resistances, once, pdk_root, read_lyp
 
 KIT = "ihp-sg13g2"
 
@@ -100,11 +100,15 @@ def _deck_values(path):
     return found
 
 
+def _rule_files():
+    drc = _tech() / "drc" / "rule_decks"
+    return drc / "sg13g2_tech_default.json", drc / "sg13g2_maximal.drc"
+
+
 def read_rules():
     """Every rule of RULES in nm with its name and source: the main deck's
     value file first, then the output lines of the extra-rule deck."""
-    drc = _tech() / "drc" / "rule_decks"
-    values_file, extra_file = drc / "sg13g2_tech_default.json", drc / "sg13g2_maximal.drc"
+    values_file, extra_file = _rule_files()
     if not values_file.is_file():
         raise KitError(f"DRC value file {values_file} is missing")
     try:
@@ -134,6 +138,10 @@ def read_rules():
 
 def load():
     lyp = _tech() / "sg13g2.lyp"
+    return once("sg13g2 kit", [lyp, *_rule_files()], lambda: _read(lyp))
+
+
+def _read(lyp):
     table = read_lyp(lyp)
     missing = [name for name in LAYERS.values() if name not in table]
     if missing:
@@ -170,7 +178,8 @@ def _gate_sheet(res):
     if not path.is_file():
         raise KitError(f"resistor corner library {path} is missing")
     section = SECTION[res]
-    match = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", path.read_text(),
+    text = once("text", [path], path.read_text)
+    match = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise KitError(f"{path} has no section {section}")

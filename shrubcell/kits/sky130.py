@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from shrubcell import KitError
-from shrubcell.kits import Kit, magic_resistances, pdk_root, read_lyp
+from shrubcell.kits import Kit, magic_resistances, once, pdk_root, read_lyp
 
 # Rule distances in nm, each with its name in the kit's KLayout deck
 # libs.tech/klayout/drc/sky130A.lydrc. The deck has no nsd.5a, so that
@@ -86,6 +86,10 @@ LAYERS = {
 
 def load():
     lyp = pdk_root() / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    return once("sky130 kit", [lyp], lambda: _read(lyp))
+
+
+def _read(lyp):
     table = read_lyp(lyp)
     missing = [name for name in LAYERS.values() if name not in table]
     if missing:
