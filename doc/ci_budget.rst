@@ -84,3 +84,88 @@ its licon cuts, and the container sorted its tree again after each strip's
 inserts. The cut arrays now return their own extent. Single timings of the
 older tree ranged from 37.9 s to 73.2 s at 8192 fingers on the same day,
 while the machine ran other jobs; the ratio stayed between 14 and 17.
+
+5 Build time against finger count
+=================================
+
+A split is built by drawing the row, writing its GDS and SPICE views and
+forming both gate resistance estimates. Up to commit 92618c8 the estimate
+solved the gate network, about ten nodes a finger, with a dense conductance
+matrix, and for every finger it scanned every licon column of the gate bar.
+The solve grew with the cube of the finger count and the scan with its
+square. At 512 fingers the older tree spent 8.6 s of a 9.1 s build in numpy's
+dense solve (cProfile). From commit d53b813 a network of more than 2000 nodes
+is solved with a sparse LU factor (scipy.sparse) and the licon columns near a
+finger are found by bisection. Smaller networks are still solved dense,
+because importing scipy.sparse takes about 0.3 s, longer than a dense solve
+of 2000 nodes. Every sweep cell stays below that size, so its figures are
+unchanged bit for bit.
+
+``benches/sky130/build_scaling.py`` runs ``python3 -m shrubcell.build --wf 1
+--nf N --name scalingN --out <scratch>`` in a process of its own for each
+finger count, from a scratch folder with the tree under test on PYTHONPATH,
+and takes the wall time of the whole process. Both trees were unpacked with
+``git archive`` and timed with the benchmark of commit 93f2c12 in one session
+on 2026-12-25 from 06:47 to 06:49 UTC, one after the other, pinned to one
+core with ``taskset -c 7``. The results are given in the following table,
+with the ratio to the count before.
+
+======== ================= ======= ================= ======= ========
+nf       92618c8           ratio   93f2c12           ratio   GDS
+======== ================= ======= ================= ======= ========
+256      2.17 s                    0.87 s                    0.3 MB
+512      9.15 s            4.22    0.96 s            1.10    0.7 MB
+1024     64.28 s           7.03    1.16 s            1.20    1.3 MB
+2048     not run                   1.61 s            1.39    2.7 MB
+4096     not run                   2.56 s            1.59    5.4 MB
+8192     not run                   4.55 s            1.78    10.7 MB
+16384    not run                   8.58 s            1.88    21.4 MB
+======== ================= ======= ================= ======= ========
+
+A ratio near 2 for a doubling is linear and one near 8 is cubic. The newer
+tree approaches 2 from below, because every run carries a fixed start-up
+time (interpreter, imports and kit tables).
+The older tree was not run beyond 1024 fingers, as each doubling multiplied
+its time by about eight.
+
+The command ``python3 -m shrubcell.build --wf 1 --nf 100000 --out <scratch>``
+took 59.5 s on commit 93f2c12 in the same session and on the same core, with
+a peak resident size of 1.6 GB, and wrote a GDS of 130.4 MB. Timed step by
+step in one process on the same code, ``draw()`` took 29.5 s, ``write()``
+0.9 s and ``summary()`` with both estimates 24.2 s, against 4.8 s, 0.13 s
+and 3.7 s at 16384 fingers.
+
+6 One-cell build against Magic's generator
+==========================================
+
+Up to commit 92618c8 every sweep cell read the kit's layer file again, and
+every gate resistance estimate read the Magic tech file again, so a one-cell
+SKY130 build read the layer file 11 times and the tech file 22 times. From
+commit 93f2c12 each kit file is read once per process.
+
+``benches/sky130/build_vs_magic.py`` times ``python3 -m shrubcell.build
+w2n32 --out <scratch>`` against the kit's own device generator drawing the
+same device and writing its GDS. The Magic run is ``magic -dnull -noconsole
+-rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+benches/sky130/magic_nfet.tcl`` (Magic 8.3.629). The script calls
+``magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 32
+guard 1``, which leaves the generator's other parameters at their defaults
+(gate contacts at both ends, guard ring contacted on all four sides), and
+then ``gds write``. Each tree is timed over ten pairs of whole-process runs,
+and the order within a pair alternates from one pair to the next. Both trees
+were run with the benchmark of commit 1670128 in one session on 2026-12-25
+from 06:53:00 to 06:53:17 UTC, pinned to one core with ``taskset -c 7``,
+each from ``git archive`` on PYTHONPATH. The medians are given in the
+following table.
+
+======== ================= ============= ==========================
+Commit   shrubcell         Magic         shrubcell / Magic
+======== ================= ============= ==========================
+92618c8  0.420 s           0.494 s       0.85
+1670128  0.353 s           0.494 s       0.71
+======== ================= ============= ==========================
+
+The one-cell build is 0.067 s faster by median. Earlier figures of 0.406 s
+against 0.388 s (commit 08d22ed) and a ratio of 0.70 (commit a5b49c6) were
+taken with a Magic run that is not kept in the repository, so they are not
+compared with these.
