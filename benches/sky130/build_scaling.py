@@ -57,7 +57,8 @@ def main(argv=None):
                        "--nf", str(nf), "--name", f"scaling{nf}", "--out", str(out)]
             seconds, _ = run(command, args.tree.resolve(), scratch, args.limit)
             if seconds is None:
-                print(f"{nf:>7}{'> ' + format(args.limit, 'g'):>11}   stopped, larger counts skipped")
+                over = f"> {args.limit:g}"
+                print(f"{nf:>7}{over:>11}   stopped, larger counts skipped")
                 break
             size = sum(p.stat().st_size for p in out.rglob("*.gds")) / 1e6
             step, ratio = "", ""
