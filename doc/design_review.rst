@@ -427,8 +427,13 @@ was written as a test before it was mended. Runs named here were made on
    * - N6
      - ``--wf 1 --nf 100000`` prints nothing for over 600 s
      - medium
-     - SCALING_FIX
-     - SCALING_TEST
+     - the gate network is solved with a sparse LU factor (scipy.sparse) above 2000 nodes,
+       a bar's feeds are found by bisection, and a dog-bone strip finds its gate in a set;
+       the dense solve grew with nf³ and the two scans with nf²
+     - ``test_scaling.py`` (both solves against the old one within 1e-9, every sweep figure
+       pinned at three corners, nodes and nonzeros per finger within 10 % from 64 to 1024
+       fingers); ``benches/sky130/build_scaling.py``: 100 000 fingers in 59.5 s on commit
+       93f2c12 (CI budget, section 5); no timed test
    * - N7
      - ``make plots`` without matplotlib rewrites the committed figures, then fails with a
        ``ModuleNotFoundError``
@@ -468,8 +473,11 @@ was written as a test before it was mended. Runs named here were made on
    * - N12
      - a one-cell build reads the kit's layer file once for every sweep cell
      - low
-     - KITCACHE_FIX
-     - KITCACHE_TEST
+     - kit tables, Magic extract sections and the resistor library are read once per
+       process, keyed on path, size and time; the shared tables are read-only
+     - ``test_kit_cache.py`` (every kit file read once in a sweep build of both kits);
+       ``benches/sky130/build_vs_magic.py``: 0.353 s against Magic's 0.494 s, medians of ten
+       pairs, commit 1670128 (CI budget, section 6)
    * - N13
      - three guards of the ``rf`` bench are reached by no test; a raw file cut in its header
        crashed the bench with an ``AttributeError``, and a noise point at another frequency

@@ -205,12 +205,15 @@ def write_figures(row, path):
 
 
 def table(rows):
-    head = (f"{'cell':<14}{'WF um':>7}{'L um':>7}{'NF':>6}{'islands':>9}{'island um':>11}"
-            f"{'area um2':>11}{'devices':>9}{'Rg est ohm':>12}{'Rg layout ohm':>15}")
+    width = max([14] + [len(r["cell"]) + 2 for r in rows])
+    count = max([6] + [len(str(r["nf"])) + 2 for r in rows])
+    head = (f"{'cell':<{width}}{'WF um':>7}{'L um':>7}{'NF':>{count}}{'islands':>9}"
+            f"{'island um':>11}{'area um2':>11}{'devices':>9}{'Rg est ohm':>12}"
+            f"{'Rg layout ohm':>15}")
     lines = [head, "-" * len(head)]
     for r in rows:
-        lines.append(f"{r['cell']:<14}{r['wf_um']:>7g}{r['l_um']:>7g}{r['nf']:>6}{r['islands']:>9}"
-                     f"{r['island_um']:>11g}{r['area_um2']:>11.1f}{r['devices']:>9}"
-                     f"{r['rg_est_ohm']:>12.2f}{r['rg_layout_ohm']:>15.2f}")
+        lines.append(f"{r['cell']:<{width}}{r['wf_um']:>7g}{r['l_um']:>7g}{r['nf']:>{count}}"
+                     f"{r['islands']:>9}{r['island_um']:>11g}{r['area_um2']:>11.1f}"
+                     f"{r['devices']:>9}{r['rg_est_ohm']:>12.2f}{r['rg_layout_ohm']:>15.2f}")
     lines.append(f"Rg from {rows[0]['rg_source']}" if rows else "")
     return "\n".join(lines)

@@ -403,16 +403,13 @@ class MultiFinger:
         step = k.row["bone_step"]
         n, wi, gap = self.islands, self.island_nm, self.island_gap
         grow = self._bone_grow()
+        gate_starts = {g["x0"] for g in gates}
         for s in strips:
             x0 = s["x0"] + (step if s["gate_left"] else 0)
-            x1 = s["x1"] - (step if self._gate_right(s, gates) else 0)
+            x1 = s["x1"] - (step if s["x1"] in gate_starts else 0)
             for i in range(n):
                 y0 = i * (wi + gap)
                 c.box("diff", x0, y0 - grow, x1, y0 + wi + grow)
-
-    @staticmethod
-    def _gate_right(strip, gates):
-        return any(g["x0"] == strip["x1"] for g in gates)
 
     def _tap(self, c, x0, y0, x1, y1, horizontal, trim=0):
         """One tap bar with contacts and metal 1 along its length."""
