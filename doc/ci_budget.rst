@@ -39,7 +39,14 @@ Step                                       Wall time    Note
 ``signoff run signoff/mos_sky130.toml``    51.8 s       the same for eleven SKY130 cells
 ========================================== ============ ===============================================
 
-In the whole run ``mos_sg13g2`` reports 20 s for DRC, 9 s for LVS, 10 s for
+The whole run was repeated on commit 38dc84f on 2026-12-25 in a fresh clone
+with an empty HOME, pinned with ``taskset -c 0,1``. It exited 0 in 258.5 s,
+with 747 tests passed and four expected failures (132.1 s inside pytest), and
+both configurations were SIGNOFF OPEN through pending rows only. Most of the
+rise over the run of f7bfd83 lies in the tests, where the split tests run
+three whole splits through signoff.
+
+In the whole run of f7bfd83 ``mos_sg13g2`` reports 20 s for DRC, 9 s for LVS, 10 s for
 pex and 66 s for the 78 bench runs, and ``mos_sky130`` 12 s, 9 s, 11 s and
 52 s for its 66; the checks overlap, so their sum exceeds the wall time. The
 lock comparison passed in both. Against the architecture's budget of 8
@@ -54,9 +61,13 @@ runs take 15 % and 11 % and the tests 51 %. Earlier whole runs took 26.2 s
 
 ``make attempts`` and ``make attempts KIT=sg13g2`` (the ``od8`` and ``od16``
 attempts of the Multi-finger nMOS primitive, section 6) run outside CI and
-fail their DRC by design; they were not timed. ``make split WF=3 NF=20`` took
-7.2 s on commit 497b0bc, 2026-12-25, on the whole machine (8 cores), with the
-package already installed. ``make study`` took 49.4 s on two cores in the
+fail their DRC by design; they were not timed. ``make split WF=3 NF=20``, which
+runs DRC, LVS, extraction and the ``rg`` and ``rf`` benches at three corners,
+took 9.5 s, 12.3 s and 10.3 s on SKY130 and 16.2 s, 17.9 s and 17.8 s on
+SG13G2 (``KIT=sg13g2``), three fresh runs of each kit on commit 38dc84f on
+2026-12-25, pinned to two cores with ``taskset -c 0,1``, with the package
+already installed. The medians are 10.3 s and 17.8 s. Before the benches were
+added it took 7.2 s (SKY130, commit 497b0bc, on all 8 cores). ``make study`` took 49.4 s on two cores in the
 clone of commit c86189a; it is the ``mos_sky130`` run and the study table.
 ``make study KIT=sg13g2`` took 57.7 s on two cores in the clone of commit
 f7bfd83, after the steps of section 2. The amplifier is

@@ -515,4 +515,4 @@ was written as a test before it was mended. Runs named here were made on
        every corner, past the study's 20 %
      - low
      - none yet; the own extraction and the estimate part on a two-finger bar, as in G2
-     - ``python3 -m shrubcell.split KIT=sg13g2 WF=1 NF=2`` on commit de7333d
+     - ``python3 -m shrubcell.split KIT=sg13g2 WF=1 NF=2`` on commit 38dc84f

@@ -323,14 +323,22 @@ Option            Parameter                         Default
 ``--name``        cell and subcircuit name          from the parameters
 ================= ================================= =========================
 
-The default name holds the width and finger count and a suffix for each
-option that differs from its default (``w0p5n8``, ``w2n1_od4_both``,
-``w1p5n6_od6_bone``). A split goes to ``build/KIT/split`` with a scratch configuration, ``NAME.toml``, that
-includes the kit's locked sweep limits. ``make split WF=3 NF=20`` (with
-``KIT=sg13g2`` and ``DOGBONE=yes`` where wanted) builds it and runs
-``signoff run`` on that configuration with ``--only drc,lvs,pex``, then
-``signoff extract``, which writes ``build/extracted/NAME.spice``. Its verdict
-is ``SIGNOFF PARTIAL``, because the specification rows are not run, so a split
-is never signed off. A split may not take a sweep cell's name, because both
-would be extracted to the same file. ``make split`` is run outside CI; the
-build command's splits and refusals are tested in ``test_build_split.py``.
+The default name holds the width, the finger count and the gate length, and a
+suffix for each other option that differs from its default (``w0p5n8_l0p15``,
+``w2n1_od4_l0p15_both``, ``w1p5n6_od6_l0p13_bone``). Because no sweep cell's
+name carries the length, a default name is never a sweep cell's, and a given
+name may not be one either. ``--dogbone`` is refused on SKY130, which draws no
+dog-bone islands, and on an SG13G2 island wide enough for a contact. A split
+goes to ``build/KIT/split`` with its parameters (``params/NAME.json``) and a
+scratch configuration, ``NAME.toml``, that takes the kit's corners from the
+locked sweep limits and the study rows of ``w2n32`` renamed to the split.
+
+``make split WF=3 NF=20`` (with ``KIT=sg13g2`` and ``DOGBONE=yes`` where
+wanted) builds the split and runs ``signoff run`` on that configuration with
+``--only drc,lvs,pex,spec``, which adds the ``rg`` and ``rf`` benches at the
+kit's three corners. It prints the study's table for the split and then runs
+``signoff extract``, which writes ``build/KIT/split/extracted/NAME.spice``.
+Its verdict is ``SIGNOFF PARTIAL`` where every row holds and ``SIGNOFF FAIL``
+where one does not, and a split is never signed off. ``make split`` is run
+outside CI. The build command's splits and refusals are tested in
+``test_build_split.py``, and ``make split`` itself in ``test_split_make.py``.

@@ -77,7 +77,54 @@ re-run of a finished name replaces its files and says so. `python3 -m shrubcell.
 --nf 20`, with `--kit --l --islands --gate-ends --dummies --no-ring --dogbone --name`, only
 draws the split and writes its views and configuration.
 
-SPLIT_OUTPUT
+The output of `make split WF=3 NF=20` is shown below, from commit 38dc84f on 2026-12-25. The
+run took 10.3 s on two cores (median of three fresh runs) with the package installed. This
+split misses the study's `ft_error` row at `ff_cold` (10.68 % against 10 %), so its verdict
+is `SIGNOFF FAIL` and make exits non-zero once the table and the netlist are written. The same
+split on SG13G2 (`make split KIT=sg13g2 WF=3 NF=20`, 17.8 s) holds every row and ends in
+`SIGNOFF PARTIAL`.
+
+```text
+cell            WF um   L um    NF  islands  island um   area um2  devices  Rg est ohm  Rg layout ohm
+-----------------------------------------------------------------------------------------------------
+w3n20_l0p15         3   0.15    20        1          3       92.6       20       34.55          26.52
+Rg from /opt/pdk/sky130A/libs.tech/magic/sky130A.tech, extract section, variant ()
+configuration build/sky130/split/w3n20_l0p15.toml
+signoff 1.6c: split_sky130_w3n20_l0p15 (analog, sky130); logs in build/signoff/split_sky130_w3n20_l0p15
+PASS  lvs          1 of 1 items passed, 1 s
+PASS  pex          1 of 1 items passed, 2 s
+PASS  drc          1 of 1 items passed, 5 s
+        note: density rules run only on cells with density = true
+        note: antenna rules are not run
+FAIL  spec         2 of 3 items passed, 6 s
+        fail ft_error_w3n20_l0p15: 10.6774 % (at most 10) at ff_cold; 3 values from 9.5632 to 10.677, 2 outside
+        note: stretch row rg_w3n20_l0p15, measured: 34.994 ohm (no limit) at tt; 3 values from 34.994 to 34.994
+        note: stretch row rg_layout_w3n20_l0p15, measured: 26.5153 ohm (no limit) at tt; 3 values from 19.505 to 34.429
+        note: stretch row ft_w3n20_l0p15, measured: 49.6856 GHz (no limit) at tt; 3 values from 38.959 to 57.558
+        note: stretch row fmax_w3n20_l0p15, measured: 51.1621 GHz (no limit) at tt; 3 values from 40.776 to 62.806
+        note: stretch row rn_w3n20_l0p15, measured: 73.3934 ohm (no limit) at tt; 3 values from 60.559 to 95.377
+        note: the project's own commands, whose figures are taken as printed: rf_w3n20_l0p15, rg_w3n20_l0p15
+        note: mismatch was not simulated
+figures: w3n20_l0p15.area_um2=92.62
+SIGNOFF FAIL split_sky130_w3n20_l0p15 (not signed off): 3 passed; failed: spec; not run: lock, lef, rebuilt, goals, faults
+Study figures at tt
+cell           Rg ext     Rg own     Rg est  Rg layout   Rg model      gm mS     Cgg fF     Cgd fF     fT GHz     fT sim   fMAX GHz     Rn ohm      gamma
+---------------------------------------------------------------------------------------------------------------------------------------------------------
+w3n20_l0p15      34.99      35.38      34.55      26.52       0.00      25.18       82.5       17.4       49.7       55.4       51.2       73.4       0.62
+
+Study figures at ss_hot
+cell           Rg ext     Rg own     Rg est  Rg layout   Rg model      gm mS     Cgg fF     Cgd fF     fT GHz     fT sim   fMAX GHz     Rn ohm      gamma
+---------------------------------------------------------------------------------------------------------------------------------------------------------
+w3n20_l0p15      34.99      35.38      34.55      34.43       0.00      19.59       81.8       16.7       39.0       43.1       40.8       95.4       0.67
+
+Study figures at ff_cold
+cell           Rg ext     Rg own     Rg est  Rg layout   Rg model      gm mS     Cgg fF     Cgd fF     fT GHz     fT sim   fMAX GHz     Rn ohm      gamma
+---------------------------------------------------------------------------------------------------------------------------------------------------------
+w3n20_l0p15      34.99      35.38      34.55      19.51       0.00      29.38       83.2       18.0       57.6       64.4       62.8       60.6       0.61
+signoff verdict of the run: FAIL
+wrote build/sky130/split/extracted/w3n20_l0p15.spice
+make: *** [Makefile:83: split] Error 1
+```
 
 ## 3 Study
 
