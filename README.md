@@ -140,8 +140,9 @@ anything. CI does not run it. Run times are given in the CI budget document.
 
 ## 4 Tools
 
-The Python packages (klayout, numpy, scipy, spicelib, pytest and matplotlib) come from PyPI through `make`. The
-tools in the following table cannot be installed by the project and must be on the machine.
+The Python packages (klayout, numpy, scipy, spicelib, pytest and matplotlib) come from PyPI
+through `make`. The tools in the following table cannot be installed by the project and must be
+on the machine.
 
 | Tool              | Version | Used for |
 |-------------------|---------|----------|
