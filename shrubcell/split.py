@@ -23,9 +23,6 @@ PARAMETER = {"wf": "WF", "nf": "NF", "l": "L", "islands": "ISLANDS", "gate_ends"
 
 CHECKS = "drc,lvs,pex,spec"
 
-# A build folder goes into bench command lines, so it is held to plain path characters
-PLAIN_PATH = re.compile(r"[A-Za-z0-9_./-]+")
-
 
 class SplitError(ValueError):
     """A make variable that the split cannot take."""
@@ -79,7 +76,7 @@ def options(given):
         raise SplitError(f"KIT = {kit!r} is no kit of shrubcell; it draws on "
                          f"{' and '.join(kits.KITS)}")
     out = given.get("BUILD", "build")
-    if not PLAIN_PATH.fullmatch(out):
+    if not splits.PLAIN_PATH.fullmatch(out):
         raise SplitError(f"BUILD = {out!r} holds characters other than letters, digits "
                          f"and _ . / -")
     name = given.get("NAME")

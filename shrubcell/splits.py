@@ -15,6 +15,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
+# The build folder goes into the benches' command lines, so it is held to plain characters
+PLAIN_PATH = re.compile(r"[A-Za-z0-9_./-]+")
+
 # The study rows of this sweep cell are the split's rows, renamed
 TEMPLATE = "w2n32"
 
@@ -181,6 +184,9 @@ def write(split, out):
     """Views, figures, parameters and scratch configuration of one split;
     returns the drawn figures and the configuration's path."""
     where = folder(out, split.kit.name)
+    if not PLAIN_PATH.fullmatch(pathlib.Path(where).as_posix()):
+        raise LayoutError(f"build folder {str(where)!r} holds characters other than letters, "
+                          f"digits and _ . / -")
     split.draw()
     name = split.name
     split.write(where / "gds" / f"{name}.gds", where / "spice" / f"{name}.spice")

@@ -145,6 +145,13 @@ def test_split_refused(tmp_path, args, says):
         not any((tmp_path / "sky130" / "split").rglob("*.gds"))
 
 
+def test_split_build_folder_of_plain_characters(tmp_path):
+    done = split(tmp_path / "a b", "--wf", "2", "--nf", "4")
+    assert done.returncode == 1
+    assert "holds characters other than" in done.stderr
+    assert not list(tmp_path.rglob("*.gds"))
+
+
 def test_split_options_without_split_refused(tmp_path):
     done = split(tmp_path, "--no-ring")
     assert done.returncode == 1
