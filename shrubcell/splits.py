@@ -125,15 +125,27 @@ def _table(title, entry):
     return "\n".join(lines)
 
 
+def _read(path, needs=()):
+    """One sign-off file as a table; a missing or garbled file fails."""
+    if not path.is_file():
+        raise KitError(f"the sign-off file {path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path} cannot be read: {error}") from error
+    missing = [key for key in needs if key not in table]
+    if missing:
+        raise KitError(f"{path} gives no {', '.join(missing)}")
+    return table
+
+
 def _rows(kit, name):
     """Study rows of the template cell in the locked limits and the own
     configuration, renamed to the split."""
     rows = []
     for path in (ROOT / "signoff" / f"mos_{kit}.limits.toml", ROOT / "signoff" / f"mos_{kit}.toml"):
-        if not path.is_file():
-            raise KitError(f"the sign-off file {path} is missing")
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            bench, _, figure = row["figure"].partition(".")
+        for row in _read(path).get("spec", []):
+            bench, _, figure = row.get("figure", "").partition(".")
             if bench in (f"rg_{TEMPLATE}", f"rf_{TEMPLATE}"):
                 renamed = dict(row)
                 renamed["name"] = row["name"].replace(TEMPLATE, name)
@@ -149,9 +161,7 @@ def config(split, where):
     views, its rg and rf benches and the study rows of a sweep cell."""
     kit, name = split.kit.name, split.name
     limits = ROOT / "signoff" / f"mos_{kit}.limits.toml"
-    if not limits.is_file():
-        raise KitError(f"the locked limits {limits} are missing")
-    locked = tomllib.loads(limits.read_text())
+    locked = _read(limits, needs=("kind", "kit", "corner"))
     where = pathlib.Path(where).as_posix()
     lines = [
         "# " + "-" * 76,

@@ -229,3 +229,19 @@ def test_split_parameters_of_the_other_kit(w3n20):
     folder, _ = w3n20
     with pytest.raises(KitError, match="drawn on sky130, not sg13g2"):
         splits.load(folder, "w3n20", "sg13g2")
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "is missing"),
+    ("kind = ", "cannot be read"),
+    ('kind = "analog"\n', "gives no kit, corner"),
+])
+def test_split_configuration_from_a_missing_or_garbled_lock(tmp_path, monkeypatch, w3n20,
+                                                            text, says):
+    (tmp_path / "signoff").mkdir()
+    if text is not None:
+        (tmp_path / "signoff" / "mos_sky130.limits.toml").write_text(text)
+    monkeypatch.setattr(splits, "ROOT", tmp_path)
+    folder, _ = w3n20
+    with pytest.raises(KitError, match=says):
+        splits.config(splits.load(folder, "w3n20", "sky130"), folder)
