@@ -23,8 +23,22 @@ LAYERS = {
     "met1":       "Metal1.drawing",
     "via":        "Via1.drawing",
     "met2":       "Metal2.drawing",
+    "via2":       "Via2.drawing",
+    "met3":       "Metal3.drawing",
+    "via3":       "Via3.drawing",
+    "met4":       "Metal4.drawing",
+    "via4":       "Via4.drawing",
+    "met5":       "Metal5.drawing",
+    "mim":        "MIM.drawing",
+    "vmim":       "Vmim.drawing",
+    "topvia1":    "TopVia1.drawing",
+    "topmetal1":  "TopMetal1.drawing",
     "met1_label": "Metal1.text",
     "met2_label": "Metal2.text",
+    "met3_label": "Metal3.text",
+    "met4_label": "Metal4.text",
+    "met5_label": "Metal5.text",
+    "topmetal1_label": "TopMetal1.text",
 }
 
 # Rule names as the kit writes them; Metal2 to Metal5 share the Mn values
@@ -61,11 +75,37 @@ RULES = {
     "implant_enc":        "pSD.c1",
     "implant_gate":       "pSD.j",
     "min_length":         "Gat.a1",
+    # wells
+    "nwell_width":        "NW.a",
+    "nwell_space":        "NW.b",
+    "nwell_pdiff_enc":    "NW.c",
+    "nwell_ndiff_space":  "NW.d",
+    "nwell_ntap_enc":     "NW.e",
+    "nwell_ptap_space":   "NW.f",
+    # metal 2 to metal 4; Metal2 to Metal5 and Via1 to Via4 share the Mn and Vn values
+    "via2":               "V2.a",
+    "via2_space":         "V2.b",
+    "m2_via2_enc":        "V2.c",
+    "m2_via2_enc_end":    "V2.c1",
+    "m3_width":           "M3.a",
+    "m3_space":           "M3.b",
+    "m3_via2_enc":        "M3.c",
+    "m3_via2_enc_end":    "M3.c1",
+    "via3":               "V3.a",
+    "via3_space":         "V3.b",
+    "m3_via3_enc":        "V3.c",
+    "m3_via3_enc_end":    "V3.c1",
+    "m4_width":           "M4.a",
+    "m4_space":           "M4.b",
+    "m4_via3_enc":        "M4.c",
 }
 
 # Area rules, read in um2 and kept in nm2
 AREAS = {
     "m1_area":            "M1.d",
+    "m2_area":            "M2.d",
+    "m3_area":            "M3.d",
+    "m4_area":            "M4.d",
 }
 
 # Row geometry in nm. The strips are the model's z1 and z2. The gate Cont
@@ -119,7 +159,8 @@ def read_rules():
 
     rules = {}
     for key, name in list(RULES.items()) + list(AREAS.items()):
-        field = re.sub(r"^M2_", "Mn_", name.replace(".", "_"))
+        field = re.sub(r"^M[2-5]_", "Mn_", name.replace(".", "_"))
+        field = re.sub(r"^V[2-4]_", "Vn_", field)
         if field in values:
             value, source = values[field], str(values_file)
         elif name in extra:

@@ -51,6 +51,32 @@ RULES = {
     "min_length":         (150, "poly.1a"),
     "contact_island":     (290, "licon.1 + 2 x licon.5c"),
     "m1_area":            (83000, "m1.6"),   # nm2, from sky130A_mr.drc
+    # wells
+    "nwell_width":        (840, "nwell.1"),
+    "nwell_space":        (1270, "nwell.2a"),
+    "nwell_pdiff_enc":    (180, "difftap.8"),
+    "nwell_ndiff_space":  (340, "difftap.9"),
+    "nwell_ntap_enc":     (180, "difftap.10"),
+    "nwell_ptap_space":   (130, "difftap.11"),
+    # metal 2 to metal 4
+    "m2_area":            (67600, "m2.6"),   # nm2
+    "via2":               (200, "via2.1a"),
+    "via2_space":         (200, "via2.2"),
+    "m2_via2_enc":        (40,  "via2.4"),
+    "m2_via2_enc_end":    (85,  "via2.5"),
+    "m3_width":           (300, "m3.1"),
+    "m3_space":           (300, "m3.2"),
+    "m3_via2_enc":        (65,  "m3.4"),
+    "m3_via2_enc_end":    (85,  "m3.5"),
+    "m3_area":            (240000, "m3.6"),  # nm2
+    "via3":               (200, "via3.1"),
+    "via3_space":         (200, "via3.2"),
+    "m3_via3_enc":        (60,  "via3.4"),
+    "m3_via3_enc_end":    (90,  "via3.5"),
+    "m4_width":           (300, "m4.1"),
+    "m4_space":           (300, "m4.2"),
+    "m4_via3_enc":        (65,  "m4.3"),
+    "m4_area":            (240000, "m4.4a"), # nm2
 }
 
 # Row geometry of the multi-finger primitive in nm
@@ -78,9 +104,19 @@ LAYERS = {
     "met1":  "met1.drawing",
     "via":   "via.drawing",
     "met2":  "met2.drawing",
+    "via2":  "via2.drawing",
+    "met3":  "met3.drawing",
+    "via3":  "via3.drawing",
+    "met4":  "met4.drawing",
+    "via4":  "via4.drawing",
+    "met5":  "met5.drawing",
+    "capm":  "capm.drawing",
     "li_label":   "li1.label",
     "met1_label": "met1.label",
     "met2_label": "met2.label",
+    "met3_label": "met3.label",
+    "met4_label": "met4.label",
+    "met5_label": "met5.label",
 }
 
 
