@@ -11,6 +11,7 @@ import klayout.db as db
 
 from shrubcell import LayoutError, kits, rg
 from shrubcell.draw import Canvas
+from shrubcell.primitives import guard
 
 GATE_ENDS = ("one", "both")
 
@@ -19,7 +20,7 @@ GATE_ENDS = ("one", "both")
 BUS_GAP     = 700      # diffusion edge to metal 2 bus
 BUS_WIDTH   = 500
 RING_GAP    = 400      # drawn shapes to tap ring
-RING_WIDTH  = 410
+RING_WIDTH  = guard.RING_WIDTH
 
 # Room outside the row for busses, bars, straps, ring and implants
 BORDER      = 2500
@@ -411,44 +412,11 @@ class MultiFinger:
                 y0 = i * (wi + gap)
                 c.box("diff", x0, y0 - grow, x1, y0 + wi + grow)
 
-    def _tap(self, c, x0, y0, x1, y1, horizontal, trim=0):
-        """One tap bar with contacts and metal 1 along its length."""
-        k = self.kit
-        lic = k.rule("licon")
-        imp = k.rule("implant_enc")
-        c.box("tap", x0, y0, x1, y1)
-        c.box("psdm", x0 - imp, y0 - imp, x1 + imp, y1 + imp)
-        tap_enc = k.rule("licon_tap_enc")
-        inset = 40
-        c.box("met1", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-        if k.local:
-            c.box("li", x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-        mc = k.rule("mcon") if k.local else 0
-        if horizontal:
-            c.cuts("licon", x0 + tap_enc, y0 + tap_enc, x1 - tap_enc, y1 - tap_enc,
-                   lic, k.rule("licon_space"))
-            if k.local:
-                c.cuts("mcon", x0 + inset + 60, y0 + tap_enc, x1 - inset - 60, y1 - tap_enc,
-                       mc, k.rule("mcon_space"))
-        else:
-            c.cuts("licon", x0 + tap_enc, y0 + trim + tap_enc + lic, x1 - tap_enc,
-                   y1 - trim - tap_enc - lic, lic, k.rule("licon_space"))
-            if k.local:
-                c.cuts("mcon", x0 + tap_enc, y0 + trim + tap_enc + mc + 20, x1 - tap_enc,
-                       y1 - trim - tap_enc - mc - 20, mc, k.rule("mcon_space"))
-
     def _ring(self, c, x0, y0, x1, y1):
-        w = RING_WIDTH
-        ox0, oy0, ox1, oy1 = x0 - w, y0 - w, x1 + w, y1 + w
-        self._tap(c, ox0, oy0, ox1, oy0 + w, True)
-        self._tap(c, ox0, oy1 - w, ox1, oy1, True)
-        self._tap(c, ox0, oy0, ox0 + w, oy1, False, trim=w)
-        self._tap(c, ox1 - w, oy0, ox1, oy1, False, trim=w)
-        c.label("met1_label", "B", (ox0 + ox1) // 2, oy0 + w // 2)
+        guard.ring(c, "p", x0, y0, x1, y1)
 
     def _strip(self, c, x0, y0, x1, y1):
-        self._tap(c, x0, y0, x1, y1, True)
-        c.label("met1_label", "B", (x0 + x1) // 2, (y0 + y1) // 2)
+        guard.strip(c, "p", x0, y0, x1, y1)
 
     # ------------------------------------------------------------------------
     # Views
