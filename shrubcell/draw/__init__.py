@@ -2,6 +2,9 @@
 # __init__.py      Rectangles, cut arrays and labels in nm
 # ----------------------------------------------------------------------------
 
+import os
+import pathlib
+
 import klayout.db as db
 
 from shrubcell import LayoutError
@@ -45,3 +48,24 @@ class Canvas:
     def bbox(self):
         box = self.cell.bbox()
         return box.left, box.bottom, box.right, box.top
+
+
+def write_views(canvas, text, gds, spice):
+    """GDS and SPICE to temporary names first, then renamed: a failed build leaves no half cell."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    writers = ((pathlib.Path(gds), lambda p: canvas.layout.write(str(p), options)),
+               (pathlib.Path(spice), lambda p: p.write_text(text)))
+    staged = []
+    try:
+        for path, writer in writers:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            staged.append((temporary, path))
+            writer(temporary)
+        for temporary, path in staged:
+            os.replace(temporary, path)
+    finally:
+        for temporary, _ in staged:
+            if temporary.exists():
+                temporary.unlink()

@@ -4,13 +4,11 @@
 
 import math
 import numbers
-import os
-import pathlib
 
 import klayout.db as db
 
 from shrubcell import LayoutError, kits, rg
-from shrubcell.draw import Canvas
+from shrubcell.draw import Canvas, write_views
 from shrubcell.primitives import guard
 
 GATE_ENDS = ("one", "both")
@@ -454,23 +452,4 @@ class MultiFinger:
                 "rg_source": estimate.source}
 
     def write(self, gds, spice):
-        """Both views to temporary names first, then renamed: a failed build leaves no half cell."""
-        c = self.canvas or self.draw()
-        text = self.spice()
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        writers = ((pathlib.Path(gds), lambda p: c.layout.write(str(p), options)),
-                   (pathlib.Path(spice), lambda p: p.write_text(text)))
-        staged = []
-        try:
-            for path, writer in writers:
-                path.parent.mkdir(parents=True, exist_ok=True)
-                temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-                staged.append((temporary, path))
-                writer(temporary)
-            for temporary, path in staged:
-                os.replace(temporary, path)
-        finally:
-            for temporary, _ in staged:
-                if temporary.exists():
-                    temporary.unlink()
+        write_views(self.canvas or self.draw(), self.spice(), gds, spice)
