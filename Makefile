@@ -34,7 +34,7 @@ ifneq ($(words $(BUILD)),1)
   $(error BUILD = '$(BUILD)' must be one folder name without spaces)
 endif
 
-.PHONY: study sweep all install test split attempts plots clean
+.PHONY: study sweep all install test check-layout split attempts plots clean
 
 # ----------------------------------------------------------------------------
 # Study and builds
@@ -70,6 +70,13 @@ test: install
 	@"$$MAKE_PYTHON" -m pytest -q; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	exit $$rc
+
+# Own layout checks (guard rings, dummies, centroid error) of the matched
+# structures of both kits in the build folder. No install first: the target
+# runs in copies of the project, where a reinstall would re-point the
+# editable install.
+check-layout:
+	"$$MAKE_PYTHON" -m shrubcell.checks --build "$$MAKE_BUILD"
 
 # ----------------------------------------------------------------------------
 # Own split

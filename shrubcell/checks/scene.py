@@ -160,10 +160,13 @@ def read_layout(path, cell=None):
         what = "is empty" if not head else f"starts with bytes {head.hex(' ')}"
         raise CheckError(f"GDS {path} is no GDS stream: it {what}, not a GDS header record")
     layout = db.Layout()
+    options = db.LoadLayoutOptions()
+    options.warn_level = 0          # a garbled file fails with one error, not warnings on stdout
     try:
-        layout.read(str(path))
+        layout.read(str(path), options)
     except RuntimeError as error:
         reason = str(error).strip().splitlines()[0] if str(error).strip() else "unknown error"
+        reason = reason.split(", in file:")[0]
         raise CheckError(f"GDS {path} cannot be read: {reason}") from error
     tops = layout.top_cells()
     if not tops:
