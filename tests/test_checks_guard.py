@@ -133,12 +133,55 @@ def test_multifinger_ring_removed_fails(tmp_path, kit):
     cell = layout.top_cell()
     tap = layout.find_layer(*kit.layers["tap"])
     poly = db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layers["poly"])))
-    ring = [s for s in cell.shapes(tap).each() if db.Region(s.polygon).overlapping(poly).is_empty()]
+    ring = [s for s in cell.shapes(tap).each()
+            if db.Region(s.polygon).overlapping(poly).is_empty()]
     assert len(ring) == 4
     for shape in ring:
         cell.shapes(tap).erase(shape)
     layout.write(str(tmp_path / "bare.gds"))
     result = check_file(tmp_path / "bare.gds", kit)[0]
     assert len(result.violations) == 1
-    assert result.lines()[1].startswith(f"VIOLATION guard_ring {kit.name} row: nMOS diffusion at (")
+    assert result.lines()[1].startswith(f"VIOLATION guard_ring {kit.name} row: "
+                                        f"nMOS diffusion at (")
     assert result.lines()[1].endswith("lies in no closed p-tap ring (the cell has no p-tap)")
+
+
+# ----------------------------------------------------------------------------
+# Sub-cells: labels inside an instance are no port labels of the cell
+# ----------------------------------------------------------------------------
+
+def _two_rows(tmp_path, kit, port):
+    """Two instances (an array of 2) of the project's nMOS row under one top
+    cell; the left ring gets the port label `port` on its metal 1."""
+    device = MultiFinger(kit, "n", 1, 4, L[kit.name], dummies=1, name="row")
+    device.write(tmp_path / "row.gds", tmp_path / "row.spice")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "row.gds"))
+    row = layout.top_cell()
+    box = row.bbox()
+    top = layout.create_cell("pair")
+    pitch = box.width() + 2000
+    top.insert(db.CellInstArray(row.cell_index(), db.Trans(), db.Vector(pitch, 0),
+                                db.Vector(0, 0), 2, 1))
+    if port:
+        label = layout.layer(*kit.layers["met1_label"])
+        top.shapes(label).insert(db.Text(port, db.Trans(box.center().x, box.bottom + 205)))
+    layout.write(str(tmp_path / "pair.gds"))
+    return check_file(tmp_path / "pair.gds", kit)
+
+
+def test_sub_cell_labels_are_no_port_labels(tmp_path, kit):
+    guard, dummies, centroid = _two_rows(tmp_path, kit, None)
+    assert len(guard.violations) == 2
+    assert all("whose net carries only the sub-cell label B, so it reaches no body net" in v
+               for v in guard.violations)
+    assert dummies.passed, dummies.lines()
+    assert dummies.summary.startswith("1 row of matched gates")
+    assert len(centroid.details) == 1
+    assert "{net of sub-cell label D at (" in centroid.details[0]
+
+
+def test_port_label_on_one_instance(tmp_path, kit):
+    guard = _two_rows(tmp_path, kit, "VSS")[0]
+    assert len(guard.violations) == 1
+    assert guard.summary.startswith("1 row in a closed p-tap ring on net VSS; ")

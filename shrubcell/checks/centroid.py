@@ -8,17 +8,27 @@ from shrubcell.checks.result import Result, count
 from shrubcell.checks.scene import area_centroid
 
 
+def _named(scene, groups, name):
+    """Groups by display name; a name that two groups would share gets a number."""
+    out = {}
+    for key, polygons in groups.items():
+        text = name(key)
+        number = 2
+        while text in out:
+            text, number = f"{name(key)} #{number}", number + 1
+        out[text] = polygons
+    return out
+
+
 def mos_groups(scene):
     """Active channels grouped by the set of their terminal nets {gate, left, right}."""
     groups = {}
     for gate in scene.gates:
         if not gate.dummy:
-            groups.setdefault(frozenset({gate.net, gate.left, gate.right}), []).append(gate.polygon)
-    named = {}
-    for key, polygons in groups.items():
-        names = sorted(scene.name(net) for net in key)
-        named["{" + ", ".join(names) + "}"] = polygons
-    return named
+            key = frozenset({gate.net, gate.left, gate.right})
+            groups.setdefault(key, []).append(gate.polygon)
+    return _named(scene, groups,
+                  lambda key: "{" + ", ".join(sorted(scene.name(n) for n in key)) + "}")
 
 
 def mim_groups(scene):
@@ -27,8 +37,8 @@ def mim_groups(scene):
     groups = {}
     for unit in scene.units:
         if unit.top is not None and unit.top != unit.bottom:
-            groups.setdefault("{" + scene.name(unit.top) + "}", []).append(unit.polygon)
-    return groups
+            groups.setdefault(unit.top, []).append(unit.polygon)
+    return _named(scene, groups, lambda key: "{" + scene.name(key) + "}")
 
 
 def _nm(scene, value):

@@ -33,9 +33,11 @@ def check(scene, expect=None):
         if not labelled:
             ring, _ = min(around, key=lambda pair: pair[1].area())
             edge = ring.polygon.bbox()
+            inner = scene.inner_names(ring.net)
+            carries = f"only the sub-cell label {'='.join(inner)}" if inner else "no label"
             result.violations.append(
                 f"{what} at {_place(scene, box)} lies in a closed {kind}-tap ring from "
-                f"{scene.um(edge.p1)} to {scene.um(edge.p2)} whose net carries no label, "
+                f"{scene.um(edge.p1)} to {scene.um(edge.p2)} whose net carries {carries}, "
                 f"so it reaches no body net")
             continue
         ring, _ = min(labelled, key=lambda pair: pair[1].area())

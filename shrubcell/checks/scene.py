@@ -144,8 +144,9 @@ class Unit:
 # ----------------------------------------------------------------------------
 
 def read_layout(path, cell=None):
-    """The layout of a GDS file and its top cell, flattened. `cell` names the
-    top cell to take where the file has several."""
+    """The layout of a GDS file, its top cell, flattened, and the texts that the
+    top cell held itself (its port labels) as (layer, text, x, y). `cell` names
+    the top cell to take where the file has several."""
     path = pathlib.Path(path)
     if not path.exists():
         raise CheckError(f"GDS {path} is missing")
@@ -175,12 +176,19 @@ def read_layout(path, cell=None):
         wanted = cell or path.stem
         named = [top for top in tops if top.name == wanted]
         if len(named) != 1:
-            raise CheckError(f"GDS {path} has {len(tops)} top cells "
-                             f"({', '.join(sorted(t.name for t in tops))}) and none named {wanted}")
+            names = ", ".join(sorted(t.name for t in tops))
+            raise CheckError(f"GDS {path} has {len(tops)} top cells ({names}) "
+                             f"and none named {wanted}")
         tops = named
     top = tops[0]
+    ports = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                disp = shape.text.trans.disp
+                ports.add((index, shape.text.string, disp.x, disp.y))
     layout.flatten(top.cell_index(), -1, True)
-    return layout, top
+    return layout, top, ports
 
 
 class Scene:
@@ -191,7 +199,7 @@ class Scene:
             raise CheckError(f"the layout checks know no stack of kit {kit.name}")
         self.path = pathlib.Path(path)
         self.kit = kit
-        self.layout, self.top = read_layout(path, cell)
+        self.layout, self.top, self.ports = read_layout(path, cell)
         self.cell = cell or self.top.name
         self.nm = fractions.Fraction(repr(self.layout.dbu)) * 1000   # nm per database unit
         self._connect()
@@ -220,15 +228,22 @@ class Scene:
         return f"y = {y0 * dbu:.3f} to {y1 * dbu:.3f} um"
 
     def named(self, key):
+        """True where a net carries a port label."""
         return key is not None and key[0] == "name"
 
+    def inner_names(self, key):
+        """Sub-cell label names of a net without a port label."""
+        return sorted(self.inner.get(key[1], ())) if key and key[0] == "net" else []
+
     def name(self, key):
-        """A net's label names, or where it carries none, where it was found."""
+        """A net's port label names, or where it carries none, where it was found."""
         if key is None:
             return "no net"
         if key[0] == "name":
             return "=".join(key[1])
-        return f"unlabelled net at {self.um(self.where[key[1]])}"
+        inner = self.inner_names(key)
+        what = f"net of sub-cell label {'='.join(inner)}" if inner else "unlabelled net"
+        return f"{what} at {self.um(self.where[key[1]])}"
 
     # ------------------------------------------------------------------------
     # Connectivity
@@ -267,8 +282,10 @@ class Scene:
         self.l2n, self.layers = l2n, layers
 
     def _label(self):
-        """Label names of each net: every text on a *_label role that lies on its metal."""
-        self.labels, self.where = {}, {}
+        """Label names of each net: every text on a *_label role that lies on its
+        metal. Texts of the top cell are port labels and name the net; texts from
+        sub-cells name a net of one instance only, so they are kept apart."""
+        self.labels, self.inner, self.where = {}, {}, {}
         for role in self.kit.layers:
             if not role.endswith("_label") or role[:-6] not in self.layers:
                 continue
@@ -281,13 +298,16 @@ class Scene:
                     continue
                 disp = shape.text.trans.disp
                 net = self.l2n.probe_net(metal, db.Point(disp.x, disp.y))
-                if net is not None:
-                    self.labels.setdefault(net.cluster_id, set()).add(shape.text.string)
+                if net is None:
+                    continue
+                port = (index, shape.text.string, disp.x, disp.y) in self.ports
+                kept = self.labels if port else self.inner
+                kept.setdefault(net.cluster_id, set()).add(shape.text.string)
 
     def net(self, role, point):
-        """Key of the net at a point of a conductor: its label names where it carries
-        labels (nets of one name are one net), else the net itself. None where
-        nothing of the layer is there."""
+        """Key of the net at a point of a conductor: its port label names where it
+        carries any (nets of one port name are one net), else the net itself.
+        None where nothing of the layer is there."""
         net = self.l2n.probe_net(self.layers[role], point)
         if net is None:
             return None
