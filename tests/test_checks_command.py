@@ -71,7 +71,7 @@ def test_build_missing_structure_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.err == f"check-layout: sg13g2 cc_mirror: GDS {missing} is missing\n"
     assert captured.out.splitlines()[-1] == ("check-layout: 0 violation(s), "
-                                             "1 GDS file(s) missing or unreadable")
+                                             "1 GDS file(s) not checked")
     assert "sg13g2 cc_mirror" not in captured.out
 
 
@@ -79,7 +79,17 @@ def test_empty_build_folder_fails_every_file(tmp_path, capsys):
     assert main(["--build", str(tmp_path / "none")]) == 1
     captured = capsys.readouterr()
     assert len(captured.err.splitlines()) == 6
-    assert captured.out == "check-layout: 0 violation(s), 6 GDS file(s) missing or unreadable\n"
+    assert captured.out == "check-layout: 0 violation(s), 6 GDS file(s) not checked\n"
+
+
+def test_build_without_kit_fails(tmp_path, capsys, monkeypatch):
+    _structures(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_pdk"))
+    assert main(["--build", str(tmp_path)]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 6
+    assert errors[0].endswith("cc_pair.gds is not checked: PDK_ROOT is not set to a folder "
+                              f"(it is '{tmp_path / 'no_pdk'}')")
 
 
 # ----------------------------------------------------------------------------
@@ -127,7 +137,7 @@ def test_command_garbled_gds_fails_without_traceback(tmp_path):
     assert done.stdout.splitlines()[0] == ("guard_ring sky130 case: pass, 2 rows in a closed "
                                            "p-tap ring on net B")
     assert done.stdout.splitlines()[-1] == ("check-layout: 0 violation(s), "
-                                            "2 GDS file(s) missing or unreadable")
+                                            "2 GDS file(s) not checked")
 
 
 def test_unknown_kit_refused(tmp_path, capsys):

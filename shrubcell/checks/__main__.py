@@ -41,11 +41,18 @@ def main(argv=None):
     violations, errors = 0, 0
     tables = {}
     for kit_name, path, cell in jobs:
-        try:
-            if kit_name not in tables:
+        if kit_name not in tables:
+            try:
                 tables[kit_name] = kits.load(kit_name)
+            except KitError as error:
+                tables[kit_name] = error
+        if isinstance(tables[kit_name], KitError):
+            _error(f"{kit_name} {cell or path}: GDS {path} is not checked: {tables[kit_name]}")
+            errors += 1
+            continue
+        try:
             results = check_file(path, tables[kit_name], cell)
-        except (CheckError, KitError) as error:
+        except CheckError as error:
             _error(f"{kit_name} {cell or path}: {error}")
             errors += 1
             continue
@@ -59,7 +66,7 @@ def main(argv=None):
                 print(line)
             violations += len(result.violations)
 
-    tail = f", {errors} GDS file(s) missing or unreadable" if errors else ""
+    tail = f", {errors} GDS file(s) not checked" if errors else ""
     print(f"{PROG}: {violations} violation(s){tail}")
     return 1 if violations or errors else 0
 

@@ -26,6 +26,13 @@ and not FAIL.
 figures of each cell. They are also written beside the GDS and SPICE, in
 `build/KIT/figures/CELL.txt`.
 
+`make check-layout` runs the own layout checks (closed and labelled guard rings, dummy gates at
+both ends of every row, centroid error of every pair of matched groups) on
+`BUILD/KIT/match/gds/CELL.gds` for `cc_pair`, `cc_mirror` and `mim_array` of both kits. It prints
+one line per check and cell, a `VIOLATION` line for each fault found and `check-layout: N
+violation(s)` last, and fails on any violation or on a missing or unreadable GDS. Other files are
+checked with `python3 -m shrubcell.checks --kit KIT GDS ...`.
+
 `make all` builds the cells of both kits. `.ci/run` is what CI runs. It runs `signoff run`
 whole on `mos_sky130` and `mos_sg13g2`, fails on any verdict but PASS or OPEN, and passes with
 an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). The variables `KIT` (`sky130` or `sg13g2`),
@@ -174,6 +181,7 @@ the two commands.
 | `shrubcell/splits.py`     | own splits: names, views, parameters and the scratch sign-off configuration |
 | `shrubcell/extract/`      | own gate net extraction from the GDS (klayout.db and `klayout.pex`) |
 | `shrubcell/study/`        | `rg` and `rf` benches, Y-parameter figures, study table |
+| `shrubcell/checks/`       | own layout checks of a GDS against the kit tables: guard rings, dummies, centroid error (`make check-layout`) |
 | `shrubcell/build.py`      | build command: the sweep cells and their table, or one split's views |
 | `shrubcell/split.py`      | `make split` command: one split built, checked, simulated and extracted |
 | `benches/sky130/`         | `od8`/`od16` attempts (`make attempts`, outside CI), the island-gap weight bench and the drawing-time benchmark |
