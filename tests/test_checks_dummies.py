@@ -86,6 +86,15 @@ def test_unequal_dummy_ends_fail(tmp_path, kit):
                                  "left and 1 on the right"]
 
 
+def test_rows_side_by_side_each_need_dummies(tmp_path, kit):
+    spec = "S [S] S [G] D [G] S |2000 S [H] E [H] S [S] S"
+    result = _dummies(tmp_path, kit, [spec])
+    assert result.summary.startswith("2 rows of matched gates (left/right dummies: 1/0, 0/1)")
+    assert [v.split(" ends the row")[1] for v in result.violations] == [
+        " at y = 0.000 to 1.000 um with no dummy gate on its right",
+        " at y = 0.000 to 1.000 um with no dummy gate on its left"]
+
+
 def test_gate_on_another_net_is_no_dummy(tmp_path, kit):
     result = _dummies(tmp_path, kit, ["S [S] S [G] D [G] S [X] S"])
     assert result.violations[0].endswith("with no dummy gate on its right")

@@ -176,7 +176,7 @@ def test_sub_cell_labels_are_no_port_labels(tmp_path, kit):
     assert all("whose net carries only the sub-cell label B, so it reaches no body net" in v
                for v in guard.violations)
     assert dummies.passed, dummies.lines()
-    assert dummies.summary.startswith("1 row of matched gates")
+    assert dummies.summary.startswith("2 rows of matched gates")
     assert len(centroid.details) == 1
     assert "{net of sub-cell label D at (" in centroid.details[0]
 
