@@ -155,3 +155,17 @@ def test_multifinger_dummy_removed_fails(tmp_path, kit, dummies, rank, phrase):
     result = check_file(path, kit)[1]
     assert any(phrase in v for v in result.violations), result.lines()
     assert result.lines()[-1].startswith(f"VIOLATION dummies {kit.name} row: ")
+
+
+# ----------------------------------------------------------------------------
+# Known miss: rows are read with vertical gate fingers only
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="the checks read rows of vertical gate fingers (a row is "
+                   "a y band ordered in x, as the brief defines it); a pair turned by 90 degrees "
+                   "finds no diffusion strips left and right of its gates, so no dummies")
+def test_pair_turned_by_90_degrees_passes(tmp_path, kit):
+    drawing = sketch.rows(kit, sketch.PAIR, name="cc_pair")
+    drawing.cell.transform(db.Trans(db.Trans.R90))
+    results = check_file(drawing.write(tmp_path / "turned.gds"), kit)
+    assert [r.passed for r in results] == [True, True, True], [r.lines() for r in results]
