@@ -101,6 +101,14 @@ def test_mim_array_zero_and_one_grid_step(tmp_path, kit, shift, ok):
     assert result.details == [f"MIM pair {{A}} / {{B}}: dx = {dx} nm, dy = 0.00 nm"]
 
 
+# half the grid is the edge: 2 nm off the grid passes, 2.5 nm fails
+@pytest.mark.parametrize("shift, ok, dx", [(4, True, "-2.00"), (5, False, "-2.50")])
+def test_mim_array_half_grid_edge(tmp_path, kit, shift, ok, dx):
+    result = _centroid(tmp_path, kit, sketch.mim_array(kit, shift))
+    assert result.passed is ok
+    assert result.details == [f"MIM pair {{A}} / {{B}}: dx = {dx} nm, dy = 0.00 nm"]
+
+
 def test_mim_dummies_are_left_out(tmp_path, kit):
     units = [(0, 0, "A"), (3000, 0, "B"), (6000, 0, "BOT"), (9000, 0, "BOT")]
     result = _centroid(tmp_path, kit, sketch.mim(kit, units))

@@ -6,6 +6,8 @@
 tables: python3 -m shrubcell.checks --kit KIT GDS [GDS ...], or --build BUILD
 for the matched structures of both kits."""
 
+import pathlib
+
 from shrubcell.checks import centroid, dummies, guard
 from shrubcell.checks.result import Result
 from shrubcell.checks.scene import CheckError, Scene
@@ -17,7 +19,7 @@ STRUCTURES = {"cc_pair": "mos", "cc_mirror": "mos", "mim_array": "mim"}
 
 
 def structure_path(build, kit, cell):
-    import pathlib
+    """BUILD/KIT/match/gds/CELL.gds, where the build writes a matched structure."""
     return pathlib.Path(build) / kit / "match" / "gds" / f"{cell}.gds"
 
 
