@@ -2,10 +2,6 @@
 # __init__.py      Own layout checks: guard rings, dummies, centroid error
 # ----------------------------------------------------------------------------
 
-"""The project's own layout checks. They read only a GDS file and the kit
-tables: python3 -m shrubcell.checks --kit KIT GDS [GDS ...], or --build BUILD
-for the matched structures of both kits."""
-
 import pathlib
 
 from shrubcell.checks import centroid, dummies, guard
