@@ -98,6 +98,11 @@ RULES = {
     "m4_width":           "M4.a",
     "m4_space":           "M4.b",
     "m4_via3_enc":        "M4.c",
+    # pMOS
+    "pimplant_enc":       "pSD.c",
+    "pimplant_gate":      "pSD.i",
+    "pimplant_tap_space": "pSD.d1",
+    "ntap_reach":         "LU.a",
 }
 
 # Area rules, read in um2 and kept in nm2

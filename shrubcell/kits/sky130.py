@@ -77,6 +77,11 @@ RULES = {
     "m4_space":           (300, "m4.2"),
     "m4_via3_enc":        (65,  "m4.3"),
     "m4_area":            (240000, "m4.4a"), # nm2
+    # pMOS
+    "pimplant_enc":       (125, "psd.5a"),
+    "poly_licon_pdiff":   (235, "licon.9 + psd.5a"),   # as Magic's full rules sum them
+    # Magic grows the n-tap contacts by 11 x 1.27 + 0.945 um for LU.3, not 15 um
+    "ntap_contact_reach": (14915, "LU.3"),
 }
 
 # Row geometry of the multi-finger primitive in nm
