@@ -5,13 +5,12 @@
 import math
 import numbers
 
-import klayout.db as db
-
 from shrubcell import LayoutError, kits, rg
 from shrubcell.draw import Canvas, write_views
 from shrubcell.primitives import guard
 
-GATE_ENDS = ("one", "both")
+GATE_ENDS  = ("one", "both")
+POLARITIES = ("n", "p")
 
 # Row geometry in nm common to both kits; the strips, bars and straps are
 # the kit table's (Kit.row)
@@ -57,10 +56,8 @@ class MultiFinger:
     def __init__(self, kit, polarity, wf, nf, l, islands=1, gate_ends="one",
                  dummies=2, guard_ring=True, name="mos", dogbone=False):
         self.kit = kit if hasattr(kit, "rule") else kits.load(kit)
-        if polarity not in ("n", "p"):
+        if polarity not in POLARITIES:
             raise LayoutError(f"polarity = {polarity!r} must be 'n' or 'p'")
-        if polarity == "p":
-            raise LayoutError("the pMOS form is not drawn yet: polarity must be 'n'")
         wf = _number("wf", wf)
         l = _number("l", l)
         nf = _number("nf", nf, integer=True)
@@ -129,6 +126,8 @@ class MultiFinger:
                 f"{(x1 - x0 - 2 * BORDER) / 1000:g} x {(y1 - y0 - 2 * BORDER) / 1000:g} um "
                 f"and {BORDER} nm around it), beyond {DATABASE_LIMIT} nm, the coordinate "
                 f"limit of the layout database (32 bits at 1 nm)")
+        if polarity == "p" and not guard_ring:
+            self._check_strip_reach()
 
     # ------------------------------------------------------------------------
     # Row plan
@@ -160,6 +159,34 @@ class MultiFinger:
         n = self.islands
         height = n * self.island_nm + (n - 1) * self.island_gap
         return -BORDER, -BORDER, length + BORDER, height + BORDER
+
+    def strip_reach(self):
+        """Distance in nm from the top edge of the row to a tap strip below it,
+        and to that strip's contacts (one row of cuts, centred in the strip)."""
+        k = self.kit
+        n = self.islands
+        bone = self._bone_grow()
+        top = n * self.island_nm + (n - 1) * self.island_gap + bone
+        below = BUS_GAP + BUS_WIDTH
+        if self.gate_ends == "both":
+            # a tall gate bar metal (SG13G2) hangs below the source bus
+            below = max(below, k.row["bar_low"] + bone + 20 + k.row["gate_metal"])
+        edge = top + below + RING_GAP
+        grid = k.rule("grid")
+        return edge, edge + (RING_WIDTH - k.rule("licon")) // 2 // grid * grid
+
+    def _check_strip_reach(self):
+        """Latch-up reach of a pMOS tap strip. SG13G2 measures LU.a from the
+        tap's Activ; Magic measures SKY130's LU.3 from the tap contacts."""
+        k = self.kit
+        edge, cut = self.strip_reach()
+        for key, far, to in (("ntap_reach", edge, "n-tap strip"),
+                             ("ntap_contact_reach", cut, "n-tap strip's contacts")):
+            if key in k.rules and far > k.rule(key):
+                raise LayoutError(
+                    f"the top of the pMOS row lies {far / 1000:g} um from its {to}, beyond "
+                    f"the {k.rule(key) / 1000:g} um of rule {k.rule_name(key)}; draw it "
+                    f"with guard_ring=True or with shorter islands")
 
     def _plan(self):
         """Strips and gates from left to right, with x ranges in nm."""
@@ -375,8 +402,10 @@ class MultiFinger:
         c.label("met1_label", "G", (ax0 + ax1) // 2, sum(gate_y) // 2)
         self.gate_label = ((ax0 + ax1) // 2, sum(gate_y) // 2)
 
-        # n implant, where the kit draws one
-        if "nsdm" in k.layers:
+        # source and drain implant
+        if self.polarity == "p":
+            c.box("psdm", *self._p_implant(segments[0][0], segments[-1][1], top))
+        elif "nsdm" in k.layers:
             imp = k.rule("implant_enc")
             c.box("nsdm", segments[0][0] - imp, -imp, segments[-1][1] + imp, top + imp)
 
@@ -386,8 +415,24 @@ class MultiFinger:
             self._ring(c, x0 - RING_GAP, y0 - RING_GAP, x1 + RING_GAP, y1 + RING_GAP)
         else:
             self._strip(c, x0, y0 - RING_GAP - RING_WIDTH, x1, y0 - RING_GAP)
+            if self.body == "n":
+                # the strip's own n-well covers the strip only, so the row gets one too
+                enc = max(k.rule("nwell_pdiff_enc"), k.rule("nwell_ntap_enc"))
+                c.box("nwell", x0 - enc, y0 - RING_GAP - RING_WIDTH - enc, x1 + enc, y1 + enc)
         self.canvas = c
         return c
+
+    def _p_implant(self, x0, x1, top):
+        """p implant box over the row: the diffusion's enclosure, and on SG13G2
+        also the PFET gate's (pSD.i), which reaches past the gate ends."""
+        k = self.kit
+        enc = k.rule("pimplant_enc")
+        grow = self._bone_grow()
+        gate = k.rule("pimplant_gate") if "pimplant_gate" in k.rules else 0
+        strip_end, _, _ = self._strips()
+        side = max(enc, gate - strip_end)
+        return (x0 - side, min(-grow - enc, -gate),
+                x1 + side, max(top + grow + enc, top + gate))
 
     def _bone_grow(self):
         """Activ added on each side of a dog-bone strip, up to the contacted width."""
@@ -410,11 +455,20 @@ class MultiFinger:
                 y0 = i * (wi + gap)
                 c.box("diff", x0, y0 - grow, x1, y0 + wi + grow)
 
+    @property
+    def body(self):
+        """Tap type of the body tie: p-tap for the nMOS, n-tap in an n-well for the pMOS."""
+        return "p" if self.polarity == "n" else "n"
+
+    @property
+    def model(self):
+        return self.kit.nmos if self.polarity == "n" else self.kit.pmos
+
     def _ring(self, c, x0, y0, x1, y1):
-        guard.ring(c, "p", x0, y0, x1, y1)
+        guard.ring(c, self.body, x0, y0, x1, y1)
 
     def _strip(self, c, x0, y0, x1, y1):
-        guard.strip(c, "p", x0, y0, x1, y1)
+        guard.strip(c, self.body, x0, y0, x1, y1)
 
     # ------------------------------------------------------------------------
     # Views
@@ -429,11 +483,11 @@ class MultiFinger:
                 f".subckt {self.name} D G S B\n")
         if k.finger_param:
             # one line per island row, the group's total width over nf fingers
-            lines = "".join(f"XM{i} D G S B {k.nmos} w={w * self.nf:g}u l={self.l:g}u "
+            lines = "".join(f"XM{i} D G S B {self.model} w={w * self.nf:g}u l={self.l:g}u "
                             f"{k.finger_param}={self.nf}\n" for i in range(self.islands))
         else:
             # binned models pick the bin by W, so every finger island is one device
-            lines = f"XM0 D G S B {k.nmos} W={w:g} L={self.l:g} nf=1 m={self.devices}\n"
+            lines = f"XM0 D G S B {self.model} W={w:g} L={self.l:g} nf=1 m={self.devices}\n"
         return head + lines + f".ends {self.name}\n"
 
     @property
