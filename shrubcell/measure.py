@@ -21,7 +21,7 @@ def _region(cell, layout, pair):
 
 
 def read(gds, kit):
-    """Active and dummy channel widths, gate count, labels and tap rings."""
+    """Active and dummy channel widths, gate count, labels, tap rings and n-wells."""
     path = pathlib.Path(gds)
     if not path.is_file():
         raise LayoutError(f"GDS {path} is missing")
@@ -39,11 +39,15 @@ def read(gds, kit):
     poly = _region(cell, layout, kit.layers["poly"]).merged()
     diff = _region(cell, layout, kit.layers["diff"]).merged()
     tap = _region(cell, layout, kit.layers["tap"]).merged()
+    well = _region(cell, layout, kit.layers["nwell"]).merged()
     if kit.layers["tap"] == kit.layers["diff"]:
-        # SG13G2 draws both in Activ; the tap is the part under pSD
+        # SG13G2 draws both in Activ. A MOS diffusion is n+ (no pSD) outside
+        # the n-well or p+ inside it; a tap is either of the other two.
         implant = _region(cell, layout, kit.layers["psdm"])
-        tap = (tap & implant).merged()
-        diff = (diff - implant).merged()
+        activ = diff
+        tap = ((activ & implant) - well) + ((activ - implant) & well)
+        diff = ((activ - implant) - well) + ((activ & implant) & well)
+        tap, diff = tap.merged(), diff.merged()
     if diff.is_empty() or poly.is_empty():
         raise LayoutError(f"GDS {path} has no diffusion or no poly on the kit's layers")
 
@@ -76,6 +80,8 @@ def read(gds, kit):
 
     rings = [{"holes": p.holes()} for p in tap.each()]
     return Geometry(
+        wells=[{"holes": p.holes()} for p in well.each()],
+        well_enclosure_um={"diff": _enclosure(well, diff, dbu), "tap": _enclosure(well, tap, dbu)},
         l_um=length * dbu,
         active_width_um=active.area() / length * dbu,
         dummy_width_um=dummy.area() / length * dbu,
@@ -85,6 +91,19 @@ def read(gds, kit):
         taps=rings,
         gate_contacts=_contact_sides(cell, layout, kit, gate_poly, diff),
     )
+
+
+def _enclosure(well, inner, dbu):
+    """Least distance in um from the shapes of `inner` to the edge of the n-well
+    around them; 0 where a part lies outside it, None where the cell has no n-well."""
+    if well.is_empty():
+        return None
+    if inner.is_empty() or not (inner - well).is_empty():
+        return 0.0
+    box = well.bbox()
+    reach = max(box.width(), box.height()) + 1
+    pairs = well.enclosing_check(inner, reach)
+    return min(pair.distance() for pair in pairs.each()) * dbu
 
 
 def _contact_sides(cell, layout, kit, gate_poly, diff):
