@@ -28,7 +28,7 @@ from the value file of the kit's main DRC deck (``sg13g2_tech_default.json``)
 and, for the rules that only the extra-rule deck holds (Gat.c, Act.c, M2.c1),
 from that deck's rule texts; each rule keeps the name and file it came from.
 The stacks differ as shown in the following table. No kit PCell or cell is
-instantiated, and the pMOS form is refused with "not drawn yet".
+instantiated. The pMOS form is described in section 8.
 
 =========================== ===================================== =====================================
 Part                        SKY130                                SG13G2
@@ -61,7 +61,7 @@ message names the rule and the numbers.
 Parameter        Default      Range on SKY130 (SG13G2 where it differs)     Refused with
 ================ ============ ============================================= ======================================
 ``kit``          (none)       ``sky130``, ``sg13g2``                        any other name (``KitError``)
-``polarity``     (none)       ``"n"``                                       ``"p"``: not drawn yet
+``polarity``     (none)       ``"n"``, ``"p"`` (section 8)                  any other value
 ``wf``           (none)       > 0 µm, 5 nm grid                             x.1b off grid, non-number, ≤ 0
 ``nf``           (none)       whole, ≥ 1                                    ``nf < 1``, not whole
 ``l``            (none)       ≥ 0.15 µm (0.13 µm), 5 nm grid                poly.1a (Gat.a1), x.1b
@@ -342,3 +342,79 @@ Its verdict is ``SIGNOFF PARTIAL`` where every row holds and ``SIGNOFF FAIL``
 where one does not, and a split is never signed off. ``make split`` is run
 outside CI. The build command's splits and refusals are tested in
 ``test_build_split.py``, and ``make split`` itself in ``test_split_make.py``.
+
+8 pMOS form
+===========
+
+``polarity = "p"`` draws the same row on the kit's pMOS device
+(``sky130_fd_pr__pfet_01v8``, ``sg13_lv_pmos``). Parameters, options, ports
+and refusals are those of sections 2 and 3, with an n-tap ring or strip in
+place of the p-tap one. The row differs from the nMOS form as shown in the
+following table.
+
+=========================== ===================================== =====================================
+Part                        SKY130                                SG13G2
+=========================== ===================================== =====================================
+p implant                   psdm 0.125 µm round the diffusion     pSD 0.18 µm past the row's ends
+                            (psd.5a)                              (pSD.c), 0.30 µm past the gate ends
+                                                                  (pSD.i)
+body tie                    tap under nsdm                        Activ without pSD
+n-well with a ring          0.18 µm round the ring (difftap.10)   0.24 µm round the ring (NW.e)
+n-well with a strip         one box 0.18 µm round row and strip   one box 0.31 µm round row and strip
+                            (difftap.8, difftap.10)               (NW.c)
+gate contact above Activ    0.28 µm; Magic asks 0.235 µm          0.26 µm, as for the nMOS
+                            (licon.9 + psd.5a)
+=========================== ===================================== =====================================
+
+The netlist follows section 4 with the pMOS device::
+
+    XM0 D G S B sky130_fd_pr__pfet_01v8 W=<wf/islands> L=<l> nf=1 m=<nf*islands>
+    XM<i> D G S B sg13_lv_pmos w=<wf/islands × nf>u l=<l>u ng=<nf>
+
+A tap strip ties the row from below only, so the top edge of the row is the
+part farthest from it. That distance is counted before drawing, and a strip
+row is refused past the latch-up rule of the kit. On SKY130 Magic grows the
+n-tap contacts by 14.915 µm for LU.3, which allows a single island of
+13.195 µm; on SG13G2 the deck grows the tap by 20 µm for LU.a, which allows
+18.4 µm. Probes 5 nm on either side of both limits passed and failed DRC
+as counted. The ring form is not held to these rules, and a probe ring of
+34 × 36 µm (SKY130) or 48 × 50 µm (SG13G2) fails DRC at the centre of the
+row; ``test_large_ring_refused_for_latchup`` records this as an expected
+failure.
+
+The decks that signoff runs do not hold every rule of the pMOS. Probes with
+one enclosure 5 nm short gave the results in the following table.
+
+===================================== ================================= ==========================
+Rule                                  SKY130 (sky130A_mr.drc, Magic)    SG13G2 (KLayout decks)
+===================================== ================================= ==========================
+n-well round p diffusion (difftap.8,  Magic only                        caught
+NW.c)
+n-well round n-tap (difftap.10, NW.e) Magic only                        caught
+p implant round diffusion (psd.5a,    not caught by either deck         caught
+pSD.c)
+p implant past gate ends (pSD.i)      (no such rule)                    caught
+===================================== ================================= ==========================
+
+psd.5a is therefore held by the primitive alone, and ``test_mos_pmos.py``
+measures every implant and well enclosure from the GDS.
+
+The drain current test of section 4 applies VSG = VSD = 1.0 V (source and
+body at ground, gate and drain at −1.0 V) at the tt corner and gives the
+figures in the following table (``test_drain_current_of_the_row``, commit
+4a43b13).
+
+===================== ================ ================ ================
+Case                  SKY130 ``w2n32`` SG13G2 ``w2n32`` SG13G2 ``od4``
+===================== ================ ================ ================
+one finger            40.598 µA        241.354 µA       59.847 µA
+cell                  1.299125 mA      7.72333 mA       7.660381 mA
+ratio                 32.000           32.000           128.000
+===================== ================ ================ ================
+
+A scratch configuration (tt corner, ``parasitics = "c"``) ran signoff's drc,
+lvs and pex on seven SKY130 and eight SG13G2 pMOS cells at commit 4a43b13,
+and all passed. The cells were 4 and 32 fingers of 2 µm in a ring, 3 fingers
+with both gate ends, a strip row, the least island (0.42 µm and 0.30 µm),
+two islands, and a row without dummies, with a dog-bone row of eight
+0.25 µm islands on SG13G2. The pMOS cells are not part of the sweep.
