@@ -98,6 +98,9 @@ RULES = {
     "m4_width":           "M4.a",
     "m4_space":           "M4.b",
     "m4_via3_enc":        "M4.c",
+    # matched rows
+    "psd_pdiff_enc":      "pSD.c",
+    "psd_pgate_enc":      "pSD.i",
 }
 
 # Area rules, read in um2 and kept in nm2

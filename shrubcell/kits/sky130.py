@@ -77,6 +77,8 @@ RULES = {
     "m4_space":           (300, "m4.2"),
     "m4_via3_enc":        (65,  "m4.3"),
     "m4_area":            (240000, "m4.4a"), # nm2
+    # matched rows
+    "psd_pdiff_enc":      (125, "psd.5a"),
 }
 
 # Row geometry of the multi-finger primitive in nm
