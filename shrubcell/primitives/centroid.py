@@ -1,0 +1,565 @@
+# ----------------------------------------------------------------------------
+# centroid.py      Common-centroid pair, mirror and MIM array
+# ----------------------------------------------------------------------------
+
+import fractions
+import math
+import numbers
+import re
+
+import klayout.db as db
+
+from shrubcell import LayoutError, kits
+from shrubcell.draw import Canvas, write_views
+from shrubcell.primitives import guard
+
+# ----------------------------------------------------------------------------
+# Pair and mirror
+# ----------------------------------------------------------------------------
+
+POLARITIES = ("n", "p")
+
+# Array geometry in nm common to both kits
+CHANNEL_GAP = 300      # diffusion edge to the nearest drain bus
+GATE_GAP    = 300      # gate bar metal to the nearest gate bus
+RING_GAP    = 400      # drawn shapes to tap ring
+
+# Layout database: 32-bit coordinates at 1 nm per unit
+DATABASE_LIMIT = 2 ** 31 - 1
+
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+
+
+def _number(name, value, integer=False):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LayoutError(f"{name} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise LayoutError(f"{name} = {value!r} is not finite")
+    if integer and value != int(value):
+        raise LayoutError(f"{name} = {value!r} is not a whole number")
+    return int(value) if integer else float(value)
+
+
+def _on_grid(name, micron, grid):
+    nm = micron * 1000.0
+    whole = round(nm)
+    if abs(nm - whole) > 1e-6 or whole % grid:
+        raise LayoutError(f"{name} = {micron:.6g} um is off the {grid} nm grid (rule x.1b)")
+    return whole
+
+
+def _half_for_area(area, height, grid):
+    """Half width, on the grid, of a metal piece of `height` that meets a minimum area."""
+    half = -(-area // (2 * height))
+    return -(-half // grid) * grid
+
+
+def _mirrored(box):
+    x0, y0, x1, y1 = box
+    return x0, -y1, x1, -y0
+
+
+def centroid(boxes):
+    """Area centroid of boxes in nm, as exact fractions."""
+    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes)
+    if not area:
+        raise LayoutError("no area to take a centroid of")
+    x = sum(fractions.Fraction((x1 - x0) * (y1 - y0) * (x0 + x1), 2) for x0, y0, x1, y1 in boxes)
+    y = sum(fractions.Fraction((x1 - x0) * (y1 - y0) * (y0 + y1), 2) for x0, y0, x1, y1 in boxes)
+    return x / area, y / area
+
+
+class _Matched:
+    """Two mirrored rows of equal units with shorted dummies, busses on metal 3
+    and a closed tap ring. Subclasses give the groups, nets and unit order."""
+
+    GROUPS = ()
+    PORTS  = ()
+    DRAIN  = {}        # group: drain net
+    GATE   = {}        # group: gate net
+    TITLE  = ""
+
+    def __init__(self, kit, polarity, wf, l, fingers, dummies, name):
+        self.kit = kit if hasattr(kit, "rule") else kits.load(kit)
+        if polarity not in POLARITIES:
+            raise LayoutError(f"polarity = {polarity!r} must be 'n' or 'p'")
+        if not isinstance(name, str) or not CELL_NAME.match(name):
+            raise LayoutError(f"name = {name!r} must be a cell name of letters, digits "
+                              f"and underscores, not starting with a digit")
+        wf = _number("wf", wf)
+        l = _number("l", l)
+        fingers = _number("fingers", fingers, integer=True)
+        dummies = _number("dummies", dummies, integer=True)
+        for key, value in (("wf", wf), ("l", l)):
+            if value <= 0:
+                raise LayoutError(f"{key} = {value:g} um must be positive")
+        if fingers < 2 or fingers % 2:
+            raise LayoutError(
+                f"fingers = {fingers} must be even and at least 2, so that every unit "
+                f"begins and ends on a source strip that its neighbour shares")
+        if dummies < 1:
+            raise LayoutError(
+                f"dummies = {dummies} leaves a row end without a dummy gate "
+                f"(own check: dummies, on both sides of every row)")
+
+        k = self.kit
+        grid = k.rule("grid")
+        wf_nm = _on_grid("wf", wf, grid)
+        l_nm = _on_grid("l", l, grid)
+        least = k.rule("gate_width")
+        if wf_nm < least:
+            raise LayoutError(
+                f"wf = {wf:g} um is below {least / 1000:g} um, the minimum gate width "
+                f"of rule {k.rule_name('gate_width')}")
+        contact = k.rule("contact_island")
+        if wf_nm < contact:
+            raise LayoutError(
+                f"wf = {wf:g} um cannot hold a contact, which needs {contact / 1000:g} um "
+                f"({k.rule_name('contact_island')})")
+        if l_nm < k.rule("min_length"):
+            raise LayoutError(
+                f"l = {l:g} um is below {k.rule('min_length') / 1000:g} um "
+                f"(rule {k.rule_name('min_length')})")
+
+        self.polarity = polarity
+        self.wf, self.l = wf, l
+        self.fingers, self.dummies = fingers, dummies
+        self.name = name
+        self.wf_nm, self.l_nm = wf_nm, l_nm
+        self.canvas = None
+        self.channels = {}
+
+        # the array's size, counted before the unit lists are made
+        _, inner, _ = self._strips()
+        gates = 2 * dummies + self._count() * fingers
+        reach = max(gates * (l_nm + inner), 2 * wf_nm)
+        if reach > DATABASE_LIMIT // 2:
+            raise LayoutError(
+                f"a row of {gates} gates of {wf:g} um would span about {reach} nm, beyond "
+                f"{DATABASE_LIMIT // 2} nm, half the coordinate limit of the layout "
+                f"database (32 bits at 1 nm)")
+        self.units = self._rows()
+
+    # ------------------------------------------------------------------------
+    # Units and nets
+    # ------------------------------------------------------------------------
+
+    def _count(self):
+        """Units in one row."""
+        raise NotImplementedError
+
+    def _rows(self):
+        """Units of both rows from left to right."""
+        raise NotImplementedError
+
+    def _drain_busses(self, row):
+        """Drain bus nets of a row from the array centre outwards. Row 2 takes
+        them in the other order, so that every net has one near and one far bus."""
+        nets = [self.DRAIN[g] for g in self.GROUPS]
+        return nets if row == 0 else nets[::-1]
+
+    def _gate_busses(self, row):
+        """Gate bus nets of a row from the gate bars outwards."""
+        nets = list(dict.fromkeys(self.GATE[g] for g in self.GROUPS))
+        return nets if row == 0 else nets[::-1]
+
+    # ------------------------------------------------------------------------
+    # Row plan
+    # ------------------------------------------------------------------------
+
+    def _strips(self):
+        """End and inner strip widths and the contact's distance from the gate, nm."""
+        k = self.kit
+        offset, lic = k.rule("licon_gate"), k.rule("licon")
+        end = max(k.row["strip_end"], offset + lic + k.rule("licon_diff_enc_end"))
+        inner = max(k.row["strip_inner"], 2 * offset + lic)
+        return end, inner, offset
+
+    def _plan(self):
+        """Strips and gates of one row from left to right, x in nm. A gate's
+        kind is its unit's slot in the row, or 'dummy'."""
+        grid = self.kit.rule("grid")
+        lic = self.kit.rule("licon")
+        end, inner, offset = self._strips()
+        d, f = self.dummies, self.fingers
+        slots = len(self.units[0])
+        kinds = ["dummy"] * d + [s for s in range(slots) for _ in range(f)] + ["dummy"] * d
+        strips, gates = [], []
+        x = 0
+        for i in range(len(kinds) + 1):
+            first, last = i == 0, i == len(kinds)
+            width = end if first or last else inner
+            if first:
+                cx = x + width - offset - lic // 2
+            elif last:
+                cx = x + offset + lic // 2
+            else:
+                cx = x + width // (2 * grid) * grid
+            drain = not last and kinds[i] != "dummy" and (i - d) % f % 2 == 1
+            strips.append({"x0": x, "x1": x + width, "cx": cx,
+                           "slot": kinds[i] if drain else None})
+            x += width
+            if not last:
+                gates.append({"kind": kinds[i], "x0": x, "x1": x + self.l_nm})
+                x += self.l_nm
+        return strips, gates, x
+
+    # ------------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------------
+
+    def draw(self):
+        k = self.kit
+        grid = k.rule("grid")
+        strips, gates, length = self._plan()
+        row = self._geometry(strips)
+        part = Canvas(k, self.name)
+        self._row(part, strips, gates, length, row)
+
+        # row 1 as drawn, row 2 its mirror image in y
+        c = Canvas(k, self.name)
+        for key, index in part.index.items():
+            for shape in part.cell.shapes(index).each():
+                c.cell.shapes(c.index[key]).insert(shape.box)
+                c.cell.shapes(c.index[key]).insert(shape.box.transformed(db.Trans.M0))
+
+        # channels of both rows by group, gates from left to right
+        self.channels = {g: [] for g in self.GROUPS + ("dummy",)}
+        self.row_gates = []
+        lift, top = row["diff"]
+        for r in (0, 1):
+            kinds = ["dummy" if g["kind"] == "dummy" else self.units[r][g["kind"]] for g in gates]
+            self.row_gates.append(kinds)
+            for g, group in zip(gates, kinds):
+                box = (g["x0"], lift, g["x1"], top)
+                self.channels[group].append(box if r == 0 else _mirrored(box))
+
+        # source bus, shared by both rows on the axis
+        half = row["source_half"]
+        x0, x1 = row["bus_x"]
+        c.box("met3", x0, -half, x1, half)
+
+        # bus centres of each net, both rows
+        drain, gate = {}, {}
+        for r in (0, 1):
+            sign = 1 if r == 0 else -1
+            for table, nets, pieces in ((drain, self._drain_busses(r), row["drain_y"]),
+                                        (gate, self._gate_busses(r), row["gate_y"])):
+                for net, (y0, y1) in zip(nets, pieces):
+                    table.setdefault(net, []).append(sign * ((y0 + y1) // 2))
+        centres = {net: drain.get(net, []) + gate.get(net, []) for net in {**drain, **gate}}
+
+        # via 2 from every strip and gate stub to its own net's bus in each row
+        for s in strips:
+            if s["slot"] is None:
+                self._via2(c, s["cx"], 0)
+                continue
+            for r in (0, 1):
+                self._via2(c, s["cx"], drain[self.DRAIN[self.units[r][s["slot"]]]][r])
+        for slot, cx in enumerate(row["stubs"]):
+            for r in (0, 1):
+                self._via2(c, cx, gate[self.GATE[self.units[r][slot]]][r])
+
+        # joins of each net's busses, metal 2 beside the rows at both ends
+        stub = row["stub"]
+        half = row["bus"] // 2
+        for cx, net, kind in row["columns"]:
+            ends = (drain if kind == "drain" else gate)[net]
+            y0, y1 = min(ends) - half, max(ends) + half
+            c.box("met2", cx - stub // 2, y0, cx + stub // 2, y1)
+            for y in centres[net]:
+                if y0 < y < y1:
+                    self._via2(c, cx, y)
+
+        # port labels on metal 3, on row 1's busses
+        mid = length // (2 * grid) * grid
+        c.label("met3_label", "S", mid, 0)
+        for net in self.PORTS:
+            if net in drain:
+                c.label("met3_label", net, mid, drain[net][0])
+            elif net in gate:
+                c.label("met3_label", net, mid, gate[net][0])
+
+        # body tie
+        body = "p" if self.polarity == "n" else "n"
+        x0, y0, x1, y1 = c.bbox()
+        self.ring = guard.ring(c, body, x0 - RING_GAP, y0 - RING_GAP,
+                               x1 + RING_GAP, y1 + RING_GAP)
+        self.canvas = c
+        return c
+
+    def _via2(self, c, x, y):
+        half = self.kit.rule("via2") // 2
+        c.box("via2", x - half, y - half, x + half, y + half)
+
+    def _geometry(self, strips):
+        """Heights of row 1 above the axis and the metal widths, nm."""
+        k = self.kit
+        grid = k.rule("grid")
+        row = k.row
+        local = k.local
+        lic, lic_sp = k.rule("licon"), k.rule("licon_space")
+        via, via2 = k.rule("via"), k.rule("via2")
+
+        # metal 3 busses, each wide enough for a via 2 with end enclosure
+        bus = max(k.rule("m3_width"), via2 + 2 * k.rule("m3_via2_enc_end"))
+        bus = -(-bus // (2 * grid)) * 2 * grid
+        space = k.rule("m3_space")
+        half = bus // 2
+        drain_y = []
+        y = half
+        for _ in self.GROUPS:
+            drain_y.append((y + space, y + space + bus))
+            y += space + bus
+        lift = y + CHANNEL_GAP
+        top = lift + self.wf_nm
+
+        # strip metal, as the contact column sets it
+        enc = k.rule("licon_diff_enc_end")
+        count = (self.wf_nm - 2 * enc + lic_sp) // (lic + lic_sp)
+        used = count * (lic + lic_sp) - lic_sp
+        first = lift + enc + (self.wf_nm - 2 * enc - used) // 2 // grid * grid
+        cap = k.rule("li_licon_enc_end") if local else k.rule("m1_licon_enc_end")
+        strip_y = (first - cap, first + used + cap)
+        if not local:
+            strip_y = (min(strip_y[0], lift), max(strip_y[1], top))
+        height = strip_y[1] - strip_y[0]
+        wide = max(row["strap_half"], _half_for_area(k.rule("m1_area"), height, grid))
+        stub = max(2 * wide, via2 + 2 * k.rule("m2_via2_enc"), via + 2 * k.rule("m2_via_enc"))
+        stub = -(-stub // (2 * grid)) * 2 * grid
+        pitch = min(b["cx"] - a["cx"] for a, b in zip(strips, strips[1:]))
+        if pitch - stub < k.rule("m2_space"):
+            raise LayoutError(
+                f"strips {pitch} nm apart leave {pitch - stub} nm between their metal 2, "
+                f"below {k.rule('m2_space')} nm (rule {k.rule_name('m2_space')})")
+
+        # gate bar and the via 1 of its stub, clear of the strips' metal 2
+        bar = (top + row["bar_low"], top + row["bar_high"])
+        metal = bar[0] + 20
+        via_y0 = max(metal + k.rule("m1_via_enc_end"),
+                     strip_y[1] + k.rule("m2_space") + k.rule("m2_via_enc_end"))
+        via_y0 = -(-via_y0 // grid) * grid
+        metal_top = max(bar[1] - 20, via_y0 + via + k.rule("m1_via_enc_end"))
+        gate_y = []
+        y = metal_top + GATE_GAP - space
+        for _ in dict.fromkeys(self.GATE.values()):
+            gate_y.append((y + space, y + space + bus))
+            y += space + bus
+
+        # bus joins at both ends, drains nearest. The right end takes each kind's
+        # nets in the other order, so that every net has one near and one far join.
+        edge = strips[0]["cx"] - stub // 2
+        length = strips[-1]["x1"]
+        columns = []
+        slot = 0
+        for kind, nets in (("drain", [self.DRAIN[g] for g in self.GROUPS]),
+                           ("gate", list(dict.fromkeys(self.GATE[g] for g in self.GROUPS)))):
+            for left, right in zip(nets, nets[::-1]):
+                x = edge - k.rule("m2_space") - slot * (stub + k.rule("m2_space")) - stub // 2
+                columns += [(x, left, kind), (length - x, right, kind)]
+                slot += 1
+        bus_x0 = min(x for x, _, _ in columns) - via2 // 2 - k.rule("m3_via2_enc_end")
+
+        # gate stubs at the unit centres
+        d, f = self.dummies, self.fingers
+        stubs = [strips[d + slot * f + f // 2]["cx"] for slot in range(len(self.units[0]))]
+
+        return {"bus": bus, "source_half": half, "drain_y": drain_y, "gate_y": gate_y,
+                "diff": (lift, top), "strip_y": strip_y, "wide": wide, "stub": stub,
+                "bar": bar, "bar_metal": (metal, metal_top), "via1_y0": via_y0,
+                "columns": columns, "bus_x": (bus_x0, length - bus_x0), "stubs": stubs}
+
+    def _row(self, c, strips, gates, length, row):
+        """Row 1 above the axis, without the shared source bus and the via 2 cuts."""
+        k = self.kit
+        local = k.local
+        lic, lic_sp = k.rule("licon"), k.rule("licon_space")
+        via, via_sp = k.rule("via"), k.rule("via_space")
+        lift, top = row["diff"]
+        sy0, sy1 = row["strip_y"]
+        wide, stub = row["wide"], row["stub"]
+        enc = k.rule("licon_diff_enc_end")
+
+        # diffusion and implant
+        c.box("diff", 0, lift, length, top)
+        if self.polarity == "p":
+            keys = [key for key in ("psd_pdiff_enc", "psd_pgate_enc") if key in k.rules]
+            imp = max(k.rule(key) for key in keys)
+            c.box("psdm", -imp, lift - imp, length + imp, top + imp)
+        elif "nsdm" in k.layers:
+            imp = k.rule("implant_enc")
+            c.box("nsdm", -imp, lift - imp, length + imp, top + imp)
+
+        # source and drain strips, metal 2 down to their busses
+        inner_drain = row["drain_y"][0][0]
+        for s in strips:
+            cx = s["cx"]
+            lx0 = cx - lic // 2
+            s["lx"] = (lx0, lx0 + lic)
+            s["m"] = (cx - wide, cx + wide)
+            c.cuts("licon", lx0, lift + enc, lx0 + lic, top - enc, lic, lic_sp)
+            c.box("met1", cx - wide, sy0, cx + wide, sy1)
+            if local:
+                mc = k.rule("mcon")
+                c.box("li", lx0, sy0, lx0 + lic, sy1)
+                c.cuts("mcon", cx - mc // 2, sy0 + k.rule("m1_mcon_enc_end"),
+                       cx + mc // 2, sy1 - k.rule("m1_mcon_enc_end"), mc, k.rule("mcon_space"))
+            c.cuts("via", cx - via // 2, sy0 + k.rule("m1_via_enc_end"),
+                   cx + via // 2, sy1 - k.rule("m1_via_enc_end"), via, via_sp)
+            bottom = 0 if s["slot"] is None else inner_drain
+            c.box("met2", cx - stub // 2, bottom, cx + stub // 2, sy1)
+
+        # gate fingers, and one poly bar over each unit and each dummy group
+        endcap = k.rule("poly_endcap")
+        bar_low, bar_high = row["bar"]
+        for g in gates:
+            c.box("poly", g["x0"], lift - endcap, g["x1"], bar_high)
+        bars = []
+        for slot in range(len(self.units[0])):
+            own = [g for g in gates if g["kind"] == slot]
+            bars.append(("unit", own[0]["x0"], own[-1]["x1"]))
+        least = lic + 2 * k.rule("licon_poly_enc")
+        left = [g for g in gates if g["kind"] == "dummy" and g["x1"] <= bars[0][1]]
+        right = [g for g in gates if g["kind"] == "dummy" and g["x0"] >= bars[-1][2]]
+        for side, group in (("left", left), ("right", right)):
+            x0, x1 = group[0]["x0"], group[-1]["x1"]
+            if x1 - x0 < least:
+                x0, x1 = (x1 - least, x1) if side == "left" else (x0, x0 + least)
+            bars.append((side, x0, x1))
+
+        pe, pe_end = k.rule("licon_poly_enc"), k.rule("licon_poly_enc_end")
+        metal, metal_top = row["bar_metal"]
+        cut_x = []
+        for kind, x0, x1 in bars:
+            c.box("poly", x0, bar_low, x1, bar_high)
+            cx0, _, cx1, _ = c.cuts("licon", x0 + pe, bar_low + pe_end, x1 - pe,
+                                    bar_high - pe_end, lic, lic_sp)
+            cut_x += [cx0, cx1]
+            if kind != "unit":
+                continue
+            c.box("met1", x0, metal, x1, metal_top)
+            if local:
+                mc = k.rule("mcon")
+                c.box("li", x0, bar_low, x1, bar_high)
+                c.cuts("mcon", x0 + k.rule("m1_mcon_enc_end"), bar_low + pe_end,
+                       x1 - k.rule("m1_mcon_enc_end"), bar_high - pe_end, mc, k.rule("mcon_space"))
+        if local:
+            npc = k.rule("npc_licon_enc")
+            c.box("npc", min(cut_x) - npc, bar_low + pe_end - npc,
+                  max(cut_x) + npc, bar_high - pe_end + npc)
+
+        # dummy bars tied to the outer source strip
+        tie = "li" if local else "met1"
+        inset = 0 if local else 20
+        for (side, x0, x1), outer in zip(bars[-2:], (strips[0], strips[-1])):
+            tx0, tx1 = outer["lx"] if local else outer["m"]
+            c.box(tie, tx0, sy1 - lic, tx1, bar_high - inset)
+            c.box(tie, min(tx0, x0), bar_low + inset, max(tx1, x1), bar_high - inset)
+
+        # gate stubs from the unit centres to the farthest gate bus
+        via_y0 = row["via1_y0"]
+        for cx in row["stubs"]:
+            c.box("via", cx - via // 2, via_y0, cx + via // 2, via_y0 + via)
+            c.box("met2", cx - stub // 2, via_y0 - k.rule("m2_via_enc_end"),
+                  cx + stub // 2, row["gate_y"][-1][1])
+
+        # row 1's busses
+        bx0, bx1 = row["bus_x"]
+        for y0, y1 in row["drain_y"] + row["gate_y"]:
+            c.box("met3", bx0, y0, bx1, y1)
+
+    # ------------------------------------------------------------------------
+    # Views
+    # ------------------------------------------------------------------------
+
+    @property
+    def device(self):
+        return self.kit.nmos if self.polarity == "n" else self.kit.pmos
+
+    def counts(self):
+        """Active fingers of each group, both rows."""
+        return {g: sum(r.count(g) for r in self.units) * self.fingers for g in self.GROUPS}
+
+    def spice(self):
+        k = self.kit
+        rows = " and ".join("".join(r) for r in self.units)
+        head = (f"* generated by shrubcell (python3 -m shrubcell.build), do not edit\n"
+                f"* {self.name}: {self.TITLE}, rows {rows}, units of {self.fingers} fingers "
+                f"of {self.wf:g} by {self.l:g} um\n"
+                f".subckt {self.name} {' '.join(self.PORTS)}\n")
+        lines = []
+        for g, count in self.counts().items():
+            drain, gate = self.DRAIN[g], self.GATE[g]
+            for i in range(count):
+                # every finger its own line, so that a mismatch run draws one sample per finger
+                if k.finger_param:
+                    size = f"w={self.wf:g}u l={self.l:g}u {k.finger_param}=1"
+                else:
+                    size = f"W={self.wf:g} L={self.l:g} nf=1"
+                lines.append(f"XM{g}{i + 1} {drain} {gate} S B {self.device} {size}\n")
+        return head + "".join(lines) + f".ends {self.name}\n"
+
+    def summary(self):
+        c = self.canvas or self.draw()
+        x0, y0, x1, y1 = c.bbox()
+        groups = {}
+        for g in self.GROUPS:
+            boxes = self.channels[g]
+            cx, cy = centroid(boxes)
+            groups[g] = {"w_um": sum(b[3] - b[1] for b in boxes) / 1000,
+                         "l_um": self.l, "fingers": len(boxes),
+                         "centroid_um": (float(cx) / 1000, float(cy) / 1000)}
+        return {"cell": self.name, "kit": self.kit.name, "polarity": self.polarity,
+                "area_um2": (x1 - x0) * (y1 - y0) / 1e6,
+                "devices": sum(self.counts().values()), "groups": groups}
+
+    def write(self, gds, spice):
+        write_views(self.canvas or self.draw(), self.spice(), gds, spice)
+
+
+class Pair(_Matched):
+    """Differential pair, rows ABBA over BAAB."""
+
+    GROUPS = ("A", "B")
+    PORTS  = ("DA", "DB", "GA", "GB", "S", "B")
+    DRAIN  = {"A": "DA", "B": "DB"}
+    GATE   = {"A": "GA", "B": "GB"}
+    TITLE  = "common-centroid pair"
+
+    def __init__(self, kit, polarity, wf, l, fingers=2, dummies=2, name="cc_pair"):
+        super().__init__(kit, polarity, wf, l, fingers, dummies, name)
+
+    def _count(self):
+        return 4
+
+    def _rows(self):
+        return ("A", "B", "B", "A"), ("B", "A", "A", "B")
+
+
+class Mirror(_Matched):
+    """Current mirror of integer ratio, each row a palindrome of units."""
+
+    GROUPS = ("R", "O")
+    PORTS  = ("DR", "DO", "S", "B")
+    DRAIN  = {"R": "DR", "O": "DO"}
+    GATE   = {"R": "DR", "O": "DR"}
+    TITLE  = "common-centroid current mirror"
+
+    def __init__(self, kit, polarity, wf, l, ratio=4, fingers=2, dummies=2, name="cc_mirror"):
+        ratio = _number("ratio", ratio, integer=True)
+        if ratio < 1:
+            raise LayoutError(f"ratio = {ratio} is below 1, the least output of the mirror")
+        self.ratio = ratio
+        super().__init__(kit, polarity, wf, l, fingers, dummies, name)
+
+    def _count(self):
+        return 2 * self.ratio + 2 if self.ratio % 2 else self.ratio + 1
+
+    def _rows(self):
+        r = self.ratio
+        if r % 2:
+            # an odd ratio doubles both groups, so that the row stays a palindrome
+            order = ("O",) * r + ("R", "R") + ("O",) * r
+        else:
+            order = ("O",) * (r // 2) + ("R",) + ("O",) * (r // 2)
+        return order, order
