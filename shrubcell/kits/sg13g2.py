@@ -98,6 +98,20 @@ RULES = {
     "m4_width":           "M4.a",
     "m4_space":           "M4.b",
     "m4_via3_enc":        "M4.c",
+    # MIM; Mim.d is written for TopVia1 and the kit's cmim PCell applies it to Vmim
+    "mim_width":          "Mim.a",
+    "mim_space":          "Mim.b",
+    "m5_mim_enc":         "Mim.c",
+    "mim_vmim_enc":       "Mim.d",
+    "tm1_mim_space":      "Mim.e",
+    "m5_width":           "M5.a",
+    "m5_space":           "M5.b",
+    "topvia1":            "TV1.a",
+    "topvia1_space":      "TV1.b",
+    "m5_topvia1_enc":     "TV1.c",
+    "tm1_topvia1_enc":    "TV1.d",
+    "tm1_width":          "TM1.a",
+    "tm1_space":          "TM1.b",
 }
 
 # Area rules, read in um2 and kept in nm2
@@ -106,6 +120,9 @@ AREAS = {
     "m2_area":            "M2.d",
     "m3_area":            "M3.d",
     "m4_area":            "M4.d",
+    # MIM, per device
+    "mim_area_min":       "Mim.f",
+    "mim_area_max":       "Mim.g",
 }
 
 # Row geometry in nm. The strips are the model's z1 and z2. The gate Cont
@@ -241,3 +258,37 @@ def resistances(res="typ"):
     values = magic_resistances(tech, VARIANT[res], RESIST, CONTACT)
     poly, source = _gate_sheet(res)
     return Resistance(dict(values.sheet, poly=poly), values.cut, f"{values.source}; {source}")
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitor
+# ----------------------------------------------------------------------------
+
+MIM_MODEL = "cap_cmim"
+
+NUMBER = r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)"
+
+
+def mim_values():
+    """Area (fF/um2) and perimeter (fF/um) capacitance of the MIM at tt: the
+    area value of the cap_typ section of the capacitor corner library and the
+    sidewall value of the cmim_core model. The model scales w and l to um."""
+    models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
+    corner, model = models / "cornerCAP.lib", models / "capacitors_mod.lib"
+    for path in (corner, model):
+        if not path.is_file():
+            raise KitError(f"capacitor library {path} is missing")
+    section = re.search(r"^\.LIB\s+cap_typ\s*$(.*?)^\.ENDL",
+                        once("text", [corner], corner.read_text),
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    area = section and re.search(rf"^\s*\.param\s+cap_carea\s*=\s*{NUMBER}\s*$",
+                                 section.group(1), re.MULTILINE)
+    if not area:
+        raise KitError(f"{corner} gives no cap_carea in section cap_typ")
+    line = re.search(r"^\s*\.model\s+cmim_core\s+C\s*\((.*?)\)",
+                     once("text", [model], model.read_text), re.MULTILINE | re.IGNORECASE)
+    sidewall = line and re.search(rf"\bCJSW\s*=\s*{NUMBER}", line.group(1), re.IGNORECASE)
+    if not sidewall:
+        raise KitError(f"{model} gives no CJSW for cmim_core")
+    return {"area": float(area.group(1)) * 1e15, "perimeter": float(sidewall.group(1)) * 1e15,
+            "source": f"{corner}, section cap_typ, cap_carea; {model}, cmim_core CJSW"}

@@ -2,6 +2,8 @@
 # sky130.py      SKY130A kit table: layers, rules, devices
 # ----------------------------------------------------------------------------
 
+import re
+
 from shrubcell import KitError
 from shrubcell.kits import Kit, magic_resistances, once, pdk_root, read_lyp
 
@@ -77,6 +79,16 @@ RULES = {
     "m4_space":           (300, "m4.2"),
     "m4_via3_enc":        (65,  "m4.3"),
     "m4_area":            (240000, "m4.4a"), # nm2
+    # MIM; capm.11 is Magic's, which asks 1.34 um where the KLayout deck asks 0.5 um
+    "capm_width":         (1000, "capm.1",  "libs.tech/klayout/drc/sky130A_mr.drc"),
+    "capm_space":         (840,  "capm.2a", "libs.tech/klayout/drc/sky130A_mr.drc"),
+    "capm_plate_space":   (1200, "capm.2b", "libs.tech/klayout/drc/sky130A_mr.drc"),
+    "m3_capm_enc":        (140,  "capm.3",  "libs.tech/klayout/drc/sky130A_mr.drc"),
+    "capm_via3_enc":      (140,  "capm.4",  "libs.tech/klayout/drc/sky130A_mr.drc"),
+    "capm_via3_space":    (140,  "capm.5",  "libs.tech/klayout/drc/sky130A_mr.drc"),
+    "capm_m3_space":      (1340, "capm.11", "libs.tech/magic/sky130A.tech"),
+    "m3_wide_space":      (400,  "m3.3cd",  "libs.tech/klayout/drc/sky130A_mr.drc"),
+    "m4_wide_space":      (400,  "m4.5ab",  "libs.tech/klayout/drc/sky130A_mr.drc"),
 }
 
 # Row geometry of the multi-finger primitive in nm
@@ -162,3 +174,30 @@ def resistances(res="typ"):
         raise KitError(f"res = {res!r} must be one of {', '.join(VARIANT)}")
     tech = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
     return magic_resistances(tech, VARIANT[res], RESIST, CONTACT)
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitor
+# ----------------------------------------------------------------------------
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# The tt section of sky130.lib.spice takes camimc and cpmimc from this file
+MIM_FILE = ("libs.tech", "ngspice", "r+c", "res_typical__cap_typical__lin.spice")
+
+
+def mim_values():
+    """Area (fF/um2) and perimeter (fF/um) capacitance of the MIM at tt."""
+    path = pdk_root().joinpath("sky130A", *MIM_FILE)
+    if not path.is_file():
+        raise KitError(f"MIM corner file {path} is missing")
+    text = once("text", [path], path.read_text)
+    found = {}
+    for name in ("camimc", "cpmimc"):
+        match = re.search(rf"^\+\s*{name}\s*=\s*([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)\s*(?:;|$)",
+                          text, re.MULTILINE)
+        if not match:
+            raise KitError(f"{path} gives no {name}")
+        found[name] = float(match.group(1)) * 1e15
+    return {"area": found["camimc"], "perimeter": found["cpmimc"],
+            "source": f"{path}, camimc and cpmimc"}
