@@ -169,7 +169,8 @@ class Unit:
                 f".ends {self.name}\n")
 
     def capacitance(self):
-        """Hand value in fF from the kit's area and perimeter values and the drawn size."""
+        """Hand value in fF from the kit's area and perimeter values and the drawn
+        size. The SKY130 model narrows w and l by m3_dw (25 nm), 0.7 % less at 7 um."""
         values = kit_module(self.kit).mim_values()
         return values["area"] * self.w * self.l + values["perimeter"] * 2 * (self.w + self.l)
 
@@ -177,8 +178,7 @@ class Unit:
         c = self.canvas or self.draw()
         x0, y0, x1, y1 = c.bbox()
         return {"cell": self.name, "w_um": self.w, "l_um": self.l, "model": self.model,
-                "area_um2": (x1 - x0) * (y1 - y0) / 1e6,
-                "c_hand_ff": self.capacitance(),
+                "area_um2": (x1 - x0) * (y1 - y0) / 1e6, "c_hand_ff": self.capacitance(),
                 "c_source": kit_module(self.kit).mim_values()["source"]}
 
     def write(self, gds, spice):
