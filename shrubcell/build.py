@@ -6,7 +6,7 @@ import argparse
 import pathlib
 import sys
 
-from shrubcell import KitError, LayoutError, splits
+from shrubcell import KitError, LayoutError, splits, structures
 from shrubcell.sweep import cells
 
 # ----------------------------------------------------------------------------
@@ -28,7 +28,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m shrubcell.build")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--out", default="build")
-    parser.add_argument("cells", nargs="*", help="sweep cell names (default: every sweep cell)")
+    parser.add_argument("cells", nargs="*",
+                        help="sweep cell names (default: every sweep cell and matched structure)")
+    parser.add_argument("--match", action="store_true",
+                        help="the matched structures only, built in OUT/KIT/match")
     own = parser.add_argument_group("own split, built in OUT/KIT/split")
     own.add_argument("--wf", type=_value, help="finger width, um")
     own.add_argument("--nf", type=_value, help="finger count")
@@ -48,8 +51,9 @@ def main(argv=None):
         if given:
             if args.wf is None or args.nf is None:
                 raise LayoutError("a split needs --wf and --nf")
-            if args.cells:
-                raise LayoutError("sweep cells and a split cannot be built in one call")
+            if args.cells or args.match:
+                raise LayoutError("sweep cells or matched structures and a split cannot be "
+                                  "built in one call")
             options = {key: getattr(args, key) for key in ("l", "islands", "gate_ends", "dummies")
                        if getattr(args, key) is not None}
             device = splits.device(args.kit, args.wf, args.nf, guard_ring=not args.no_ring,
@@ -59,25 +63,52 @@ def main(argv=None):
             print(f"configuration {config}")
             return 0
 
-        devices = list(cells(args.kit))
-        unknown = sorted(set(args.cells) - {device.name for device in devices})
-        if unknown:
-            raise LayoutError(f"no sweep cell {', '.join(unknown)} for {args.kit}; "
-                              f"the sweep cells are {' '.join(d.name for d in devices)}")
-        out = pathlib.Path(args.out) / args.kit
-        rows = []
-        for device in devices:
-            if args.cells and device.name not in args.cells:
-                continue
-            device.draw()
-            device.write(out / "gds" / f"{device.name}.gds", out / "spice" / f"{device.name}.spice")
-            rows.append(device.summary())
-            splits.write_figures(rows[-1], out / "figures" / f"{device.name}.txt")
+        if args.match and args.cells:
+            raise LayoutError("--match builds every matched structure; name no sweep cell with it")
+        if not args.match:
+            sweep(args)
+        if args.match or not args.cells:
+            match(args)
     except (KitError, LayoutError) as error:
         print(f"shrubcell.build: {error}", file=sys.stderr)
         return 1
-    print(splits.table(rows))
     return 0
+
+
+def sweep(args):
+    devices = list(cells(args.kit))
+    unknown = sorted(set(args.cells) - {device.name for device in devices})
+    if unknown:
+        raise LayoutError(f"no sweep cell {', '.join(unknown)} for {args.kit}; "
+                          f"the sweep cells are {' '.join(d.name for d in devices)}")
+    out = pathlib.Path(args.out) / args.kit
+    rows = []
+    for device in devices:
+        if args.cells and device.name not in args.cells:
+            continue
+        device.draw()
+        device.write(out / "gds" / f"{device.name}.gds", out / "spice" / f"{device.name}.spice")
+        rows.append(device.summary())
+        splits.write_figures(rows[-1], out / "figures" / f"{device.name}.txt")
+    print(splits.table(rows))
+
+
+def match(args):
+    out = pathlib.Path(args.out) / args.kit / "match"
+    for structure in structures.cells(args.kit):
+        structure.draw()
+        structure.write(out / "gds" / f"{structure.name}.gds",
+                        out / "spice" / f"{structure.name}.spice")
+        summary = structure.summary()
+        if "devices" in summary:
+            parts = [f"{summary['devices']} devices"] + [
+                f"{group} {value['w_um']:g}/{value['l_um']:g} um"
+                for group, value in summary["groups"].items()]
+        else:
+            parts = [f"units {summary['units_a']}:{summary['units_b']}",
+                     f"{summary['dummies']} dummies",
+                     f"unit {summary['unit_hand_ff']:.1f} fF by hand"]
+        print(f"{args.kit} {structure.name}: {summary['area_um2']:.1f} um2, " + ", ".join(parts))
 
 
 if __name__ == "__main__":
