@@ -85,3 +85,23 @@ def test_mirror_reads_a_planted_ratio(built_match, tmp_path, kit, change, expect
     got = sim.run(_deck(kit, "mirror", text), tmp_path / "mirror", ["ratio_error_pct"], kit=kit)
     assert got["ratio_error_pct"] == pytest.approx(expected, abs=0.02)
 
+
+
+# ----------------------------------------------------------------------------
+# Capacitance ratio
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_caps_reads_a_planted_one_percent(built_match, tmp_path, kit):
+    text = _cell(built_match, kit, "mim_array")
+    names = ["ca_ff", "cb_ff", "ratio_error_pct"]
+    nominal = sim.run(_deck(kit, "caps", text), tmp_path / "nominal", names, kit=kit)
+    assert abs(nominal["ratio_error_pct"]) < 1e-6
+    assert nominal["cb_ff"] == pytest.approx(8 * nominal["ca_ff"], rel=1e-6)
+
+    instance = "Xdut TA TB BOT 0 mim_array"
+    for plate, extra, expected in (("TB", nominal["cb_ff"] / 100, 1.0),
+                                   ("TA", nominal["ca_ff"] / 100, 100 * (1 / 1.01 - 1))):
+        plant = (instance, f"{instance}\nCPLANT {plate} BOT {extra:.6g}f")
+        got = sim.run(_deck(kit, "caps", text, plant), tmp_path / plate, names, kit=kit)
+        assert got["ratio_error_pct"] == pytest.approx(expected, abs=0.005), plate

@@ -3,13 +3,16 @@
 * ----------------------------------------------------------------------------
 * The shared bottom plate is driven and both top plates are held at a
 * virtual ground, as the amplifier's X node holds them, so the top plates'
-* own capacitance to the substrate carries no current.
+* own capacitance to the substrate carries no current. Every plate sits at
+* VDD / 2.
 
 Xdut TA TB BOT 0 mim_array
 
-VBOT  BOT 0  dc 0 ac 1
-VTA   TA  0  0
-VTB   TB  0  0
+VDD   VDD 0   {vdd}
+EMID  MID 0   VDD 0 0.5
+VBOT  BOT MID dc 0 ac 1
+VTA   TA  MID 0
+VTB   TB  MID 0
 
 .control
 ac lin 1 1meg 1meg
