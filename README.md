@@ -1,9 +1,10 @@
 # shrubcell
 
 shrubcell is a Python library of klayout.db layout primitives for SKY130 and IHP SG13G2. It
-holds the multi-finger nMOS used for a layout-dependence study of gate resistance and fT, and
-will hold the capacitively coupled chopper instrumentation amplifier built from the same
-primitives on both kits.
+holds the multi-finger MOS (nMOS and pMOS) used for a layout-dependence study of gate resistance
+and fT, the matched structures (a common-centroid pair, a current mirror and a MIM capacitor
+array) with their own layout checks, and will hold the capacitively coupled chopper
+instrumentation amplifier built from the same primitives on both kits.
 
 ## 1 Set-up
 
@@ -33,8 +34,13 @@ one line per check and cell, a `VIOLATION` line for each fault found and `check-
 violation(s)` last, and fails on any violation or on a missing or unreadable GDS. Other files are
 checked with `python3 -m shrubcell.checks --kit KIT GDS ...`.
 
-`make all` builds the cells of both kits. `.ci/run` is what CI runs. It runs `signoff run`
-whole on `mos_sky130` and `mos_sg13g2`, fails on any verdict but PASS or OPEN, and passes with
+`make all` builds the sweep cells and the matched structures of both kits (the structures go to
+`BUILD/KIT/match/`). `signoff run signoff/match_KIT.toml` checks them, extracts them with
+parasitics `c`, runs the pair offset, mirror ratio and capacitor ratio decks on the extracted
+netlists (30 mismatch samples at `tt`) and plants the two check-layout faults. It ends in
+`SIGNOFF OPEN` on both kits, because the MIM array's ratio row is unmet and pending.
+`.ci/run` is what CI runs. It runs `signoff run` whole on `mos_sky130`, `mos_sg13g2`,
+`match_sky130` and `match_sg13g2`, fails on any verdict but PASS or OPEN, and passes with
 an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). The variables `KIT` (`sky130` or `sg13g2`),
 `BUILD` (one folder name, default `build`) and `DATE` are taken as written and reach each
 command as one word.
@@ -176,18 +182,20 @@ the two commands.
 | `shrubcell/netlist.py`    | reader of extracted SPICE netlists |
 | `shrubcell/network.py`    | resistor network solver for equal terminal currents |
 | `shrubcell/rg.py`         | gate resistance estimate from the drawn cell and the kit's Magic tech file |
-| `shrubcell/primitives/`   | `mos.py`, the multi-finger, multi-island MOS |
+| `shrubcell/primitives/`   | `mos.py`, the multi-finger, multi-island MOS of either polarity; `guard.py`, tap rings; `mim.py`, the MIM unit; `centroid.py`, the common-centroid pair, mirror and MIM array |
 | `shrubcell/sweep.py`      | the sweep cells of the study |
+| `shrubcell/structures.py` | the matched structures signed off on each kit |
 | `shrubcell/splits.py`     | own splits: names, views, parameters and the scratch sign-off configuration |
 | `shrubcell/extract/`      | own gate net extraction from the GDS (klayout.db and `klayout.pex`) |
 | `shrubcell/study/`        | `rg` and `rf` benches, Y-parameter figures, study table |
 | `shrubcell/checks/`       | own layout checks of a GDS against the kit tables: guard rings, dummies, centroid error (`make check-layout`) |
-| `shrubcell/build.py`      | build command: the sweep cells and their table, or one split's views |
+| `shrubcell/build.py`      | build command: the sweep cells and their table, the matched structures (`--match`), or one split's views |
 | `shrubcell/split.py`      | `make split` command: one split built, checked, simulated and extracted |
+| `benches/KIT/match_*.sp`  | pair offset, mirror ratio and capacitor ratio decks of the matched structures |
 | `benches/sky130/`         | `od8`/`od16` attempts (`make attempts`, outside CI), the island-gap weight bench and the drawing-time benchmark |
 | `benches/sg13g2/`         | `od8`/`od16` attempts and narrow fingers in the models (`make attempts KIT=sg13g2`, outside CI), the schematic against the extracted `w2n32` (`prelayout.py`) |
 | `signoff/`                | one configuration per design, the locked limits and `pending` |
-| `tests/`                  | pytest; `tests/cases/` holds own inputs |
+| `tests/`                  | pytest; `tests/cases/` holds own inputs, `tests/faults/` the planted patches |
 | `doc/`                    | datasheets, the study report and its plot script, the design review |
 
 Generated layouts and netlists go to `build/`, which git ignores.
@@ -200,5 +208,7 @@ The documents under `doc/` are listed below.
   `od8`/`od16` attempts
 - Layout-dependence study of multi-finger nMOS: gate resistance, RF figures and the reference's
   trends on both kits
+- Matched structures: the pair, mirror and MIM array of both kits, their centroid errors and
+  matching figures
 - Design review: each finding with its fix and the test or run that holds it
 - CI budget: measured run times on two cores
