@@ -279,15 +279,16 @@ def centroids(found):
 
 def test_centroid_by_hand_two_by_two():
     # (1, 1) doubles to A B / B A inside a ring of 12 dummies. The pitch is
-    # 7.84 um across and 7 + 6.13 um up: the channel holds two 0.465 um ties,
-    # twice 1.2 um to a 0.4 um track, and 2 um between the tracks. Cells
-    # (1, 1), (2, 2) and (1, 2), (2, 1) all centre on
-    # x = (1.5 x 7.84 + 3.5) um = 15.26 um, y = (1.5 x 13.13 + 3.5) um = 23.195 um.
+    # 7.84 um across and 7 + 6.99 um up: from each side the channel holds
+    # 1.34 um (capm.11) to the metal 3 shield, a 0.2 um cut enclosed by 0.09 um
+    # and 0.065 um, 0.4 um to a 0.4 um track, and 2 um between the tracks.
+    # Cells (1, 1), (2, 2) and (1, 2), (2, 1) all centre on
+    # x = (1.5 x 7.84 + 3.5) um = 15.26 um, y = (1.5 x 13.99 + 3.5) um = 24.485 um.
     array = MimArray("sky130", (1, 1), w=7)
-    assert (array.pitch_x, array.pitch_y) == (7840, 13130)
+    assert (array.pitch_x, array.pitch_y) == (7840, 13990)
     found = centroids(drawn(array))
     for net in ("TA", "TB", "BOT"):
-        assert found[net] == (2 * 15260, 2 * 23195)
+        assert found[net] == (2 * 15260, 2 * 24485)
 
 
 @pytest.mark.parametrize("kit, counts, w", [
@@ -387,9 +388,6 @@ def test_signoff_drc_and_lvs(kit, tmp_path):
     assert checks["lvs"]["items"][0]["text"] == "9 devices and 4 ports match"
 
 
-@pytest.mark.xfail(strict=True, reason="TA and TB are routed alike, so each carries the same "
-                   "track capacitance (about 3.7 fF on SKY130, 5 fF on SG13G2) to BOT; on one "
-                   "unit against eight that reads 7.82 (SKY130) and 7.66 (SG13G2) for 8")
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_extracted_ratio_within_one_percent(kit, tmp_path):
     array = mim_array(kit)

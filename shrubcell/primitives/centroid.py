@@ -578,9 +578,20 @@ TRACK_SPACE    = 1200    # track from the dummy ties below it
 TRACK_GAP      = 2000    # TA track from TB track
 TRACK_WIDTH    = 400     # SKY130 metal 4 track; an SG13G2 Metal5 track holds TopVia1
 STUB_WIDTH     = 600     # SKY130 metal 4 stub; SG13G2 stubs are TM1.a wide
-SPINE_WIDTH    = 1000    # bottom plate spines; group spines are at least this
+SPINE_WIDTH    = 400     # bottom plate spines; group spines are at least this
 SPINE_GAP      = 2000    # bottom plate spine to group spine
+SHIELD_SPACE   = 400     # B shield to the routing beside it, above the wide-metal spacings
+TIE_STEP       = 600     # cut to cut along a shield's tie to the ring
 ARRAY_RING_GAP = 1000   # drawn array to the tap ring
+
+# TA and TB are routed alike, so routing that couples to BOT adds as much to
+# one unit as to eight. The tracks, jumpers and group spines are therefore
+# shielded by metal on B, which reaches the tap ring through a bar on a lower metal.
+SHIELD = {
+    # kit       bar     cuts and metals from the bar down to metal 1
+    "sky130": ("met3", (("via2", "met2"), ("via", "met1"))),
+    "sg13g2": ("met4", (("via3", "met3"), ("via2", "met2"), ("via", "met1"))),
+}
 
 # Layer of the TA and TB tracks: the top metal, or the bottom plate's metal
 TRACKS = {"sky130": "top", "sg13g2": "bottom"}
@@ -729,6 +740,7 @@ class MimArray:
             self.stub = k.rule("tm1_width")
             self.tie_low = self.enclosure + bottom_enc
         self.via, self.via_bottom_enc, self.via_metal_enc = via, bottom_enc, metal_enc
+        self.via_bottom_end = bottom_end
         self.tab_half = via // 2 + bottom_end
         self.tie_high = self.tie_low + via
         self.tab_top = self.tie_high + bottom_end
@@ -737,7 +749,12 @@ class MimArray:
         # tracks on the top metal beside the stubs, or on the bottom metal under them
         self.on_top = TRACKS[self.kit.name] == "top"
         if self.on_top:
-            self.track_low = self.tie_top + max(TRACK_SPACE, k.rule(s.metal_space))
+            # the channel shield keeps capm.11 from the top plates, and a piece
+            # below the track holds a cut onto it
+            self.shield_low = k.rule("capm_m3_space")
+            piece_top = self.shield_low + bottom_end + via + metal_enc
+            self.track_low = max(self.tie_top + max(TRACK_SPACE, k.rule(s.metal_space)),
+                                 piece_top + SHIELD_SPACE)
             self.track_high = self.track_low + max(TRACK_WIDTH, k.rule(s.metal_width))
             self.land_top = self.track_high
             self.channel = 2 * self.track_high + max(TRACK_GAP, k.rule(s.metal_space))
@@ -755,8 +772,12 @@ class MimArray:
         self.offset = (self.unit.w_nm - self.stub) // 2 // grid * grid
         self.bay = self.enclosure
         if not self.on_top:
-            jumper = TRACK_SPACE + bottom_enc + via + metal_enc + k.rule(s.metal_space)
-            self.bay = max(self.bay, -(-(jumper - self.offset) // grid) * grid)
+            jumper = TRACK_SPACE + bottom_enc + via + metal_enc
+            clear = jumper + k.rule(s.metal_space) - self.offset
+            self.bay = max(self.bay, -(-clear // grid) * grid)
+            # The jumper ends no further in than the first column's covers, which on
+            # a dummy are BOT. Beside them it would add the same to TA as to TB.
+            self.bay = max(self.bay, -(-(jumper - self.inset) // grid) * grid)
 
     def _check_channel(self):
         """The channel against the rules that its plan assumes."""
@@ -841,7 +862,9 @@ class MimArray:
                         self._tie(c, sx0, sx1, y0, l, cover, side)
 
         self.tracks = self._tracks(stubs, width)
+        self.fence = self._fence_plan(left, spines)
         self._spines(c, left, right, spines)
+        self._shield(c, width, left, right, bottom, top)
 
         # port labels
         bx = (spines[0][0] + spines[0][1]) // 2
@@ -850,6 +873,8 @@ class MimArray:
         x0, y0, x1, y1 = c.bbox()
         gap = ARRAY_RING_GAP
         self.ring = guard.ring(c, "p", x0 - gap, y0 - gap, x1 + gap, y1 + gap)
+        self._ring_ties(c, width, (x0 - gap, y0 - gap, x1 + gap, y1 + gap), (y0, y1),
+                        (bottom, top))
         self.canvas = c
         return c
 
@@ -919,8 +944,11 @@ class MimArray:
         k, s = self.kit, mim.stack(self.kit)
         grid = k.rule("grid")
         wide = max(SPINE_WIDTH, k.rule(s.metal_width))
-        outer = {"A": spines[0][0] - SPINE_GAP, "B": spines[1][1] + SPINE_GAP}
+        inner = min(spines[0][0] - SPINE_GAP, self.fence["x0"] - self.fence["space"])
+        width = (self.columns - 1) * self.pitch_x + self.unit.w_nm
+        outer = {"A": inner, "B": width - inner}
         self.spines = {}
+        self.crossings = {"A": [], "B": []}
         for group, tracks in self.tracks.items():
             if group == "A":
                 sx0, sx1 = outer["A"] - wide, outer["A"]
@@ -932,6 +960,7 @@ class MimArray:
                     tx0, tx1 = (sx0, reach) if group == "A" else (reach, sx1)
                     c.box(s.metal, tx0, y0, tx1, y1)
                     ys += [y0, y1]
+                    self.crossings[group].append((y0, y1))
                     continue
                 # bottom metal track inside the spines, top metal over them
                 if group == "A":
@@ -953,10 +982,187 @@ class MimArray:
                     jx0, jx1 = vx0 - self.via_metal_enc, sx1
                 c.box(s.metal, jx0, middle - jumper, jx1, middle + jumper)
                 ys += [middle - jumper, middle + jumper]
+                self.crossings[group].append((middle - jumper, middle + jumper))
             y0, y1 = min(ys), max(ys)
             c.box(s.metal, sx0, y0, sx1, y1)
             self.spines[group] = (sx0, y0, sx1, y1)
             c.label(s.metal_label, "T" + group, (sx0 + sx1) // 2, (y0 + y1) // 2)
+
+    # ------------------------------------------------------------------------
+    # B shield
+    # ------------------------------------------------------------------------
+
+    def _fence_plan(self, left, spines):
+        """Left fence in nm: the top metal from x0 to x1, clear of column 0's covers,
+        and under it the bar (SKY130) or pad (SG13G2) on the bottom metal from x0
+        to bar, clear of the bottom plate spine, with one column of cuts at cut."""
+        k, s = self.kit, mim.stack(self.kit)
+        space = max(SHIELD_SPACE, k.rule(s.metal_space))
+        x1 = self.inset - space
+        bar = spines[0][0] - SHIELD_SPACE
+        if self.on_top:
+            # SKY130 metal 3 keeps capm.11 from the top plates and capm.2b from the bottom plate
+            bar = min(bar, left - k.rule("capm_plate_space"), -k.rule("capm_m3_space"))
+        cut = min(bar - max(self.via_bottom_end, self.via_bottom_enc),
+                  x1 - self.via_metal_enc) - self.via
+        x0 = min(x1 - k.rule(s.metal_width), cut - self.via_metal_enc)
+        return {"x0": x0, "x1": x1, "bar": bar, "cut": cut, "space": space}
+
+    def _mirrored(self, width, box):
+        """A box turned by 180 degrees about the centre of the plates."""
+        height = (self.rows - 1) * self.pitch_y + self.unit.l_nm
+        x0, y0, x1, y1 = box
+        return width - x1, height - y1, width - x0, height - y0
+
+    def _both(self, c, width, layer, box):
+        c.box(layer, *box)
+        c.box(layer, *self._mirrored(width, box))
+
+    def _cuts_both(self, c, width, layer, box, size, space):
+        c.cuts(layer, *box, size, space)
+        c.cuts(layer, *self._mirrored(width, box), size, space)
+
+    def _shield(self, c, width, left, right, bottom, top):
+        k, s = self.kit, mim.stack(self.kit)
+        fence = self.fence
+        drop = self._drop()
+        drop_space = k.rule("via3_space" if self.kit.name == "sky130" else "topvia1_space")
+        lower = SHIELD[self.kit.name][0]
+
+        # fence, broken where the group's tracks or jumpers leave the array
+        pieces, y = [], bottom
+        for y0, y1 in sorted(self.crossings["A"]):
+            if y0 - fence["space"] > y:
+                pieces.append((y, y0 - fence["space"]))
+            y = max(y, y1 + fence["space"])
+        if top > y:
+            pieces.append((y, top))
+        enc = max(self.via_metal_enc, self.via_bottom_end, self.via_bottom_enc)
+        for y0, y1 in pieces:
+            self._both(c, width, s.metal, (fence["x0"], y0, fence["x1"], y1))
+            self._both(c, width, s.bottom, (fence["x0"], y0, fence["bar"], y1))
+            self._cuts_both(c, width, drop,
+                            (fence["cut"], y0 + enc, fence["cut"] + self.via, y1 - enc),
+                            self.via, drop_space)
+
+        if self.on_top:
+            self._shield_top(c, width, left, right, bottom, top, lower, drop, drop_space)
+        else:
+            self._shield_bottom(c, width, left, pieces, bottom, top, lower)
+
+    def _shield_top(self, c, width, left, right, bottom, top, lower, drop, drop_space):
+        """SKY130: the tracks are on metal 4 beside the covers, so the flanks are
+        on metal 4 too, over a metal 3 shield that fills each channel."""
+        s = mim.stack(self.kit)
+        fence = self.fence
+        w, l = self.unit.w_nm, self.unit.l_nm
+        half = (self.pitch_x - w) // 2
+        enc = max(self.via_bottom_end, self.via_bottom_enc)
+
+        # bar on metal 3 under each fence, down to the ring
+        self._both(c, width, lower, (fence["x0"], bottom, fence["bar"], top))
+
+        for channel in range(1, self.rows):
+            base = (channel - 1) * self.pitch_y + l
+
+            # metal 3 shield, capm.11 from the top plates
+            sy0, sy1 = base + self.shield_low, base + self.channel - self.shield_low
+            c.box(s.bottom, left + SHIELD_SPACE, sy0, right - SHIELD_SPACE, sy1)
+
+            # middle flank, from fence to fence
+            my0 = base + self.track_high + SHIELD_SPACE
+            my1 = base + self.channel - self.track_high - SHIELD_SPACE
+            c.box(s.metal, fence["x0"], my0, width - fence["x0"], my1)
+            for j in range(self.columns):
+                x = j * self.pitch_x + w // 2 - self.via // 2
+                c.cuts(drop, x, my0 + enc, x + self.via, my1 - enc, self.via, drop_space)
+
+            # pieces between the TA track and the dummy covers below it, and their images
+            py0 = base + self.tie_top + SHIELD_SPACE
+            py1 = base + self.track_low - SHIELD_SPACE
+            for j in range(self.columns):
+                if self.cells[channel - 1][j] != DUMMY:
+                    continue
+                x0 = fence["x0"] if j == 0 else j * self.pitch_x - half
+                x1 = width - fence["x0"] if j == self.columns - 1 else j * self.pitch_x + w + half
+                self._both(c, width, s.metal, (x0, py0, x1, py1))
+                x = j * self.pitch_x + w // 2 - self.via // 2
+                cy = sy0 + enc
+                self._both(c, width, drop, (x, cy, x + self.via, cy + self.via))
+
+    def _shield_bottom(self, c, width, left, pieces, bottom, top, lower):
+        """SG13G2: the tracks are on Metal5 beside the bottom plate, so three
+        Metal5 flanks run in each channel and leave under the bottom plate
+        spine on Metal4. Via4 takes Via3's rules, as the kit table notes."""
+        k, s = self.kit, mim.stack(self.kit)
+        fence = self.fence
+        l = self.unit.l_nm
+        size, space = k.rule("via3"), k.rule("via3_space")
+        enc = k.rule("m3_via3_enc_end")
+        finger = left + SHIELD_SPACE + 2 * enc + size
+
+        # Metal4 bar under the fence and spine, and Via4 up to the fence pads
+        self._both(c, width, lower, (fence["x0"], bottom, left, top))
+        for y0, y1 in pieces:
+            pad = (fence["x0"] + enc, y0 + enc, fence["bar"] - enc, y1 - enc)
+            self._cuts_both(c, width, "via4", pad, size, space)
+
+        for channel in range(1, self.rows):
+            base = (channel - 1) * self.pitch_y + l
+            span = self.channel
+            flanks = ((self.tab_top, self.track_low),
+                      (self.track_high, span - self.track_high),
+                      (span - self.track_low, span - self.tab_top))
+            self._both(c, width, lower, (fence["x0"], base + self.tab_top + SHIELD_SPACE, finger,
+                                         base + span - self.tab_top - SHIELD_SPACE))
+            for low, high in flanks:
+                y0, y1 = base + low + SHIELD_SPACE, base + high - SHIELD_SPACE
+                c.box(s.bottom, left + SHIELD_SPACE, y0, width - left - SHIELD_SPACE, y1)
+                self._cuts_both(c, width, "via4", (left + SHIELD_SPACE + enc, y0 + enc,
+                                                   finger - enc, y1 - enc), size, space)
+
+    def _ring_ties(self, c, width, ring, edges, bars):
+        """The shield bars to the ring: a row of cuts down to metal 1 in the
+        gap below the left bar and above the right one."""
+        k = self.kit
+        grid = k.rule("grid")
+        bar_layer, levels = SHIELD[self.kit.name]
+        fence = self.fence
+        enclose = 100
+        if self.on_top:
+            x_left = fence["bar"] - k.rule(levels[0][0]) // 2 - enclose
+        else:
+            x_left = (fence["x0"] - self.bay) // 2 // grid * grid
+        for side in ("low", "high"):
+            x = x_left if side == "low" else width - x_left
+            edge, array = (ring[1], bars[0]) if side == "low" else (ring[3], bars[1])
+            outer = edges[0] if side == "low" else edges[1]
+            sign = 1 if side == "low" else -1
+            middle = (edge + outer) // 2 // grid * grid
+            shapes, upper, step = [], bar_layer, -sign * TIE_STEP
+            cx = x
+            for n, (cut, metal) in enumerate(levels):
+                size = k.rule(cut)
+                lo, hi = middle - size // 2, middle - size // 2 + size
+                shapes.append((cut, (cx - size // 2, lo, cx - size // 2 + size, hi)))
+                pad = (cx - size // 2 - enclose, lo - enclose, cx - size // 2 + size + enclose,
+                       hi + enclose)
+                if n == 0:
+                    # the bar's own metal down from the array to the first cut
+                    reach = (pad[0], min(pad[1], array), pad[2], max(pad[3], array))
+                    shapes.append((upper, reach))
+                else:
+                    shapes.append((upper, (min(pad[0], previous[0]), pad[1],
+                                           max(pad[2], previous[2]), pad[3])))
+                previous, upper = pad, metal
+                cx += step
+            # metal 1 onto the ring bar
+            last = previous
+            shapes.append(("met1", (last[0], min(last[1], edge - 200), last[2],
+                                    max(last[3], edge + 200))))
+            for layer, box in shapes:
+                c.box(layer, min(box[0], box[2]), min(box[1], box[3]),
+                      max(box[0], box[2]), max(box[1], box[3]))
 
     # ------------------------------------------------------------------------
     # Views
