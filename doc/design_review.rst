@@ -516,3 +516,75 @@ was written as a test before it was mended. Runs named here were made on
      - low
      - none yet; the own extraction and the estimate part on a two-finger bar, as in G2
      - ``python3 -m shrubcell.split KIT=sg13g2 WF=1 NF=2`` on commit 38dc84f
+
+7 Cases of the matched structures
+=================================
+
+The cases below came out of drawing, checking and extracting the pair, the
+mirror and the MIM array on both kits, and out of planting the two layout
+faults. Runs named here were made on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - found here: the MIM array's extracted ratio read −2.25 % (SKY130) and
+       −4.29 % (SG13G2) of 8 at ``tt``, because the TA and TB tracks were drawn
+       alike and coupled to metal at the BOT potential beside them, which adds
+       the same capacitance to both groups whatever their unit count
+     - high
+     - the tracks are shielded by metal tied to B, and the bottom plate spines
+       narrowed (two attempts, Matched structures, section 4.3); the ratio reads
+       +0.13 % and −0.24 % at worst
+     - own row ``cap_ratio_error`` (0.5 %) in both ``match_*`` runs;
+       ``test_extracted_ratio_within_one_percent``
+   * - M2
+     - found here: "one dummy deleted" from a row end of two dummies leaves the
+       row still ending in a dummy, so the rule "ends in dummy gates on both
+       sides" alone does not catch it
+     - medium
+     - the dummy check also asks equal dummy counts at both ends of a row and no
+       strip to a dummy wider than the row's widest other strip
+     - ``dummy_deleted`` fault in both ``match_*`` runs; ``test_checks_dummies.py``
+   * - M3
+     - found here: neither SKY130 deck that signoff runs checks psd.5a; a psdm
+       enclosure of 0.12 µm passed both
+     - medium
+     - the primitives draw 0.125 µm; a ``tool:`` row is listed
+     - ``test_mos_pmos.py`` measures the enclosure from the GDS
+   * - M4
+     - found here: the mirror's reference units sit in the middle of every row,
+       as a palindrome of one reference unit needs, so a stress or well-proximity
+       gradient from the diffusion ends is not cancelled; the models have no
+       such term, so no simulation shows it
+     - low
+     - none yet
+     - ``test_centroid_mos.py``, strict expected failure
+   * - M5
+     - found here: a pMOS row in a ring of more than about 34 × 36 µm (SKY130)
+       or 48 × 50 µm (SG13G2) fails the latch-up rules LU.3 and LU.a at its
+       centre, and the primitive does not refuse it; nMOS rows were not probed
+     - low
+     - none yet; the strip form is refused past the reach
+     - ``test_mos_pmos.py``, strict expected failure
+   * - M6
+     - found here: the TA and TB tracks of the MIM array couple to each other
+       (2.82 fF on SKY130, 1.46 fF on SG13G2 with the shield of M1), a path that
+       bypasses the ratio in the amplifier
+     - medium
+     - none yet; the B shield between the tracks lowered it from 4.50 fF and 2.30 fF
+     - extracted netlists of the ``match_*`` runs
+   * - M7
+     - found here: the B shield of M1 raises each top plate's capacitance to B
+       about fivefold (SKY130 TA 4.6 fF to 23.4 fF, SG13G2 TA 5.6 fF to 32.0 fF);
+       the caps deck holds both top plates at a virtual ground and does not see it,
+       but at the amplifier's X node it lowers the feedback factor by a few percent
+     - medium
+     - none yet; to be held by the amplifier's gain and noise rows
+     - extracted netlists of the ``match_*`` runs
