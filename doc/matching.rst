@@ -18,17 +18,18 @@ and the mirror take opposite polarities, as the amplifier of each kit does
 (a pMOS pair over nMOS sinks on SKY130, an nMOS pair under pMOS top sources
 on SG13G2), so that both kinds of ring are drawn and checked on both kits.
 
-=========== ======================== ============================== ============================== ============
-Cell        Device                   SKY130                         SG13G2                         Pattern
-=========== ======================== ============================== ============================== ============
-cc_pair     one unit: 2 fingers      ``pfet_01v8``, 4 / 1 µm         ``sg13_lv_nmos``, 2 / 1 µm      ABBA over BAAB
-cc_mirror   one unit: 2 fingers      ``nfet_01v8``, 2 / 2 µm, 1 : 4  ``sg13_lv_pmos``, 2 / 2 µm, 1 : 4 OOROO, twice
-mim_array   one unit                 ``cap_mim_m3_1``, 7 × 7 µm      ``cap_cmim``, 8 × 8 µm           1 : 8, 3 × 3
-=========== ======================== ============================== ============================== ============
+=========== ======================== ================================== ==================================
+Cell        Pattern                  SKY130 unit                        SG13G2 unit
+=========== ======================== ================================== ==================================
+cc_pair     ABBA over BAAB           ``pfet_01v8``, 2 fingers of 4 / 1  ``sg13_lv_nmos``, 2 fingers of 2 / 1
+cc_mirror   OOROO twice, 1 : 4       ``nfet_01v8``, 2 fingers of 2 / 2  ``sg13_lv_pmos``, 2 fingers of 2 / 2
+mim_array   3 × 3 core, 1 : 8        ``cap_mim_m3_1``, 7 × 7            ``cap_cmim``, 8 × 8
+=========== ======================== ================================== ==================================
 
-Every pair group holds four units (W = 32 µm on SKY130, 16 µm on SG13G2).
-The mirror's reference holds two units and its output eight. The MIM array's
-core of nine units is ringed by sixteen dummy units, so it is 5 × 5 units.
+Sizes are in µm. Every pair group holds four units (W = 32 µm on SKY130,
+16 µm on SG13G2). The mirror's reference holds two units and its output
+eight. The MIM array's core of nine units is ringed by sixteen dummy units,
+so it is 5 × 5 units.
 
 2 Ports
 =======
@@ -88,7 +89,7 @@ unit of 8 × 8 µm on SG13G2 is 97.3 fF.
 ---------------------
 
 ``make check-layout`` reads the GDS of the three cells of both kits. Its
-results on commit COMMIT are given in the following table. Every centroid
+results on commit 61be889 (2026-12-25) are given in the following table. Every centroid
 error is the distance between the area centroids of the two groups'
 channels (or top plates), and its limit is half the 5 nm grid.
 
@@ -107,17 +108,20 @@ mim_array   SG13G2   25 units in a p-tap ring on B  16 dummy units            0.
 ------------
 
 The figures below come from ``signoff run signoff/match_KIT.toml`` on commit
-COMMIT (DATE). DRC, LVS and extraction (Magic, parasitics ``c``) pass for all
-three cells of both kits. The matching rows are sigmas over 30 fixed-seed
+61be889 (2026-12-25), and both runs end in ``SIGNOFF PASS``. DRC, LVS and
+extraction (Magic, parasitics ``c``) pass for all three cells of both kits.
+Neither SKY130 deck checks psd.5a, the p implant's enclosure of p diffusion,
+so a ``tool:`` row stays in the pending list for it and the primitives hold
+it themselves (design review, case M3). The matching rows are sigmas over 30 fixed-seed
 mismatch samples at ``tt`` on the extracted netlists, and they are printed
 without a limit.
 
 ========================= ============ ============ ========
 Row                       SKY130       SG13G2       Unit
 ========================= ============ ============ ========
-pair_offset_sigma         PAIR1        PAIR2        mV
-mirror_ratio_sigma        MIRROR1      MIRROR2      %
-cap_ratio_sigma           CAPS1        CAPS2        %
+pair_offset_sigma         1.339        1.431        mV
+mirror_ratio_sigma        1.433        0.443        %
+cap_ratio_sigma           0.065        0.151        %
 ========================= ============ ============ ========
 
 The pair offset comes from a DC sweep of the differential input with a
@@ -145,7 +149,7 @@ mirror ratio sigma        1.39         0.452        %
 ------------------------------
 
 The project's own row ``cap_ratio_error`` holds the extracted ratio without
-mismatch to 0.5 % at every corner. Its figures from the same runs are given
+mismatch to 0.5 % at every corner. Its figures on the same commit are given
 in the following table, with the extracted capacitance of group A (one unit
 and its wiring).
 
