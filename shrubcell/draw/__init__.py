@@ -2,6 +2,8 @@
 # __init__.py      Rectangles, cut arrays and labels in nm
 # ----------------------------------------------------------------------------
 
+import math
+import numbers
 import os
 import pathlib
 
@@ -9,6 +11,40 @@ import klayout.db as db
 
 from shrubcell import LayoutError
 
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def number(name, value, integer=False):
+    """A finite real (or whole) parameter, or a LayoutError that names it."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LayoutError(f"{name} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise LayoutError(f"{name} = {value!r} is not finite")
+    if integer and value != int(value):
+        raise LayoutError(f"{name} = {value!r} is not a whole number")
+    return int(value) if integer else float(value)
+
+
+def on_grid(name, micron, grid):
+    """A length in um as whole nm on the layout grid."""
+    nm = micron * 1000.0
+    whole = round(nm)
+    if abs(nm - whole) > 1e-6 or whole % grid:
+        raise LayoutError(f"{name} = {micron:.6g} um is off the {grid} nm grid (rule x.1b)")
+    return whole
+
+
+def half_for_area(area, height, grid):
+    """Half width, on the grid, of a metal piece of `height` that meets a minimum area."""
+    half = -(-area // (2 * height))
+    return -(-half // grid) * grid
+
+
+# ----------------------------------------------------------------------------
+# Canvas
+# ----------------------------------------------------------------------------
 
 class Canvas:
     """One top cell drawn on integer nm coordinates (DBU 1 nm)."""

@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import fractions
-import math
 import numbers
 import re
 
 import klayout.db as db
 
 from shrubcell import LayoutError, kits
-from shrubcell.draw import Canvas, write_views
+from shrubcell.draw import Canvas, half_for_area, number, on_grid, write_views
 from shrubcell.primitives import guard, mim
 
 # ----------------------------------------------------------------------------
@@ -28,30 +27,6 @@ RING_GAP    = 400      # drawn shapes to tap ring
 DATABASE_LIMIT = 2 ** 31 - 1
 
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
-
-
-def _number(name, value, integer=False):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise LayoutError(f"{name} = {value!r} is not a number")
-    if not math.isfinite(value):
-        raise LayoutError(f"{name} = {value!r} is not finite")
-    if integer and value != int(value):
-        raise LayoutError(f"{name} = {value!r} is not a whole number")
-    return int(value) if integer else float(value)
-
-
-def _on_grid(name, micron, grid):
-    nm = micron * 1000.0
-    whole = round(nm)
-    if abs(nm - whole) > 1e-6 or whole % grid:
-        raise LayoutError(f"{name} = {micron:.6g} um is off the {grid} nm grid (rule x.1b)")
-    return whole
-
-
-def _half_for_area(area, height, grid):
-    """Half width, on the grid, of a metal piece of `height` that meets a minimum area."""
-    half = -(-area // (2 * height))
-    return -(-half // grid) * grid
 
 
 def _mirrored(box):
@@ -86,10 +61,10 @@ class _Matched:
         if not isinstance(name, str) or not CELL_NAME.match(name):
             raise LayoutError(f"name = {name!r} must be a cell name of letters, digits "
                               f"and underscores, not starting with a digit")
-        wf = _number("wf", wf)
-        l = _number("l", l)
-        fingers = _number("fingers", fingers, integer=True)
-        dummies = _number("dummies", dummies, integer=True)
+        wf = number("wf", wf)
+        l = number("l", l)
+        fingers = number("fingers", fingers, integer=True)
+        dummies = number("dummies", dummies, integer=True)
         for key, value in (("wf", wf), ("l", l)):
             if value <= 0:
                 raise LayoutError(f"{key} = {value:g} um must be positive")
@@ -104,8 +79,8 @@ class _Matched:
 
         k = self.kit
         grid = k.rule("grid")
-        wf_nm = _on_grid("wf", wf, grid)
-        l_nm = _on_grid("l", l, grid)
+        wf_nm = on_grid("wf", wf, grid)
+        l_nm = on_grid("l", l, grid)
         least = k.rule("gate_width")
         if wf_nm < least:
             raise LayoutError(
@@ -324,7 +299,7 @@ class _Matched:
         if not local:
             strip_y = (min(strip_y[0], lift), max(strip_y[1], top))
         height = strip_y[1] - strip_y[0]
-        wide = max(row["strap_half"], _half_for_area(k.rule("m1_area"), height, grid))
+        wide = max(row["strap_half"], half_for_area(k.rule("m1_area"), height, grid))
         stub = max(2 * wide, via2 + 2 * k.rule("m2_via2_enc"), via + 2 * k.rule("m2_via_enc"))
         stub = -(-stub // (2 * grid)) * 2 * grid
         pitch = min(b["cx"] - a["cx"] for a, b in zip(strips, strips[1:]))
@@ -546,7 +521,7 @@ class Mirror(_Matched):
     TITLE  = "common-centroid current mirror"
 
     def __init__(self, kit, polarity, wf, l, ratio=4, fingers=2, dummies=2, name="cc_mirror"):
-        ratio = _number("ratio", ratio, integer=True)
+        ratio = number("ratio", ratio, integer=True)
         if ratio < 1:
             raise LayoutError(f"ratio = {ratio} is below 1, the least output of the mirror")
         self.ratio = ratio

@@ -2,11 +2,8 @@
 # mos.py      Multi-finger, multi-island MOS with guard ring
 # ----------------------------------------------------------------------------
 
-import math
-import numbers
-
 from shrubcell import LayoutError, kits, rg
-from shrubcell.draw import Canvas, write_views
+from shrubcell.draw import Canvas, half_for_area, number, on_grid, write_views
 from shrubcell.primitives import guard
 
 GATE_ENDS  = ("one", "both")
@@ -26,30 +23,6 @@ BORDER      = 2500
 DATABASE_LIMIT = 2 ** 31 - 1
 
 
-def _number(name, value, integer=False):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise LayoutError(f"{name} = {value!r} is not a number")
-    if not math.isfinite(value):
-        raise LayoutError(f"{name} = {value!r} is not finite")
-    if integer and value != int(value):
-        raise LayoutError(f"{name} = {value!r} is not a whole number")
-    return int(value) if integer else float(value)
-
-
-def _half_for_area(area, height, grid):
-    """Half width, on the grid, of a metal piece of `height` that meets a minimum area."""
-    half = -(-area // (2 * height))
-    return -(-half // grid) * grid
-
-
-def _on_grid(name, micron, grid):
-    nm = micron * 1000.0
-    whole = round(nm)
-    if abs(nm - whole) > 1e-6 or whole % grid:
-        raise LayoutError(f"{name} = {micron:.6g} um is off the {grid} nm grid (rule x.1b)")
-    return whole
-
-
 class MultiFinger:
     """One row of nf gate fingers, each across `islands` diffusion islands."""
 
@@ -58,11 +31,11 @@ class MultiFinger:
         self.kit = kit if hasattr(kit, "rule") else kits.load(kit)
         if polarity not in POLARITIES:
             raise LayoutError(f"polarity = {polarity!r} must be 'n' or 'p'")
-        wf = _number("wf", wf)
-        l = _number("l", l)
-        nf = _number("nf", nf, integer=True)
-        islands = _number("islands", islands, integer=True)
-        dummies = _number("dummies", dummies, integer=True)
+        wf = number("wf", wf)
+        l = number("l", l)
+        nf = number("nf", nf, integer=True)
+        islands = number("islands", islands, integer=True)
+        dummies = number("dummies", dummies, integer=True)
         for key, value in (("wf", wf), ("l", l)):
             if value <= 0:
                 raise LayoutError(f"{key} = {value:g} um must be positive")
@@ -83,8 +56,8 @@ class MultiFinger:
                               f"dogbone=True is no option there")
 
         grid = self.kit.rule("grid")
-        wf_nm = _on_grid("wf", wf, grid)
-        l_nm = _on_grid("l", l, grid)
+        wf_nm = on_grid("wf", wf, grid)
+        l_nm = on_grid("l", l, grid)
         if wf_nm % islands or (wf_nm // islands) % grid:
             raise LayoutError(
                 f"island width wf / islands = {wf:g} / {islands} = {wf / islands:.4g} um "
@@ -280,7 +253,7 @@ class MultiFinger:
                 # metal 1 over the whole island, so that a via fits a narrow one
                 y0, y1 = min(y0, -bone), max(y1, top + bone)
             cx = lx0 + lic // 2
-            wide = max(half, _half_for_area(k.rule("m1_area"), y1 - y0, grid))
+            wide = max(half, half_for_area(k.rule("m1_area"), y1 - y0, grid))
             s["y"] = (y0, y1)
             s["m"] = (cx - wide, cx + wide)
             c.box("met1", cx - wide, y0, cx + wide, y1)
@@ -312,7 +285,7 @@ class MultiFinger:
         else:
             least_strap = max(least_bar, lic + 2 * k.rule("m1_licon_enc_end"))
         least_strap = max(least_strap,
-                          2 * _half_for_area(k.rule("m1_area"), row["gate_metal"], grid))
+                          2 * half_for_area(k.rule("m1_area"), row["gate_metal"], grid))
         ax0, ax1 = active[0]["x0"], active[-1]["x1"]
         if ax1 - ax0 < least_strap:
             grow = (least_strap - (ax1 - ax0) + 9) // 10 * 5
