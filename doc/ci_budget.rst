@@ -180,3 +180,32 @@ The one-cell build is 0.067 s faster by median. Earlier figures of 0.406 s
 against 0.388 s (commit 08d22ed) and a ratio of 0.70 (commit a5b49c6) were
 taken with a Magic run that is not kept in the repository, so they are not
 compared with these.
+
+7 Matched structures
+====================
+
+The whole CI run was repeated on commit 97e34f0 on 2026-12-25, in a fresh
+clone with a copy of the locked folder beside it, an empty HOME and
+``taskset -c 0,1``. It exited 0 in 527.5 s. The tests gave 1197 passed and
+nine expected failures in 302.9 s inside pytest, of which the signoff runs
+of the pMOS, pair, mirror and MIM tests are a new share. The tests alone now
+exceed the architecture's 3 minutes for install, ``make all`` and ``make
+test``, while the whole run stays within 15 % of its 60 minutes. ``match_sky130`` and
+``match_sg13g2`` ended in ``SIGNOFF PASS`` and both ``mos_*`` configurations
+in ``SIGNOFF OPEN`` through pending rows only.
+
+Each ``match_*`` run was then timed alone three times on the same commit,
+pinned to two cores, with ``build/`` from ``make all``. The medians are given
+in the following table, against the architecture's budget of 3 minutes for
+each.
+
+================================== ============ =====================================================
+Step                               Wall time    Note
+================================== ============ =====================================================
+``signoff run match_sky130.toml``  28.4 s       DRC, LVS and pex (``c``) of three cells, three decks
+                                                at three corners and 30 samples at ``tt``, two faults
+``signoff run match_sg13g2.toml``  32.9 s       the same on SG13G2
+================================== ============ =====================================================
+
+In the whole run ``match_sg13g2`` reports 16 s for DRC, 5 s for LVS, 5 s for
+pex, 28 s for the benches and 3 s for the two faults; the checks overlap.
