@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# conftest.py      Shared fixtures: kit table and a fresh sweep build
+# conftest.py      Shared fixtures: kit tables, builds, scratch sign-off
 # ----------------------------------------------------------------------------
 
+import json
 import pathlib
 import subprocess
 import sys
@@ -74,3 +75,37 @@ def extract(tmp_path_factory):
         return {name: root / "build" / "extracted" / f"{name}.spice" for name in names}
 
     return run
+
+
+# ----------------------------------------------------------------------------
+# Scratch sign-off of drawn cells
+# ----------------------------------------------------------------------------
+
+SIGNOFF_KIT = {"sky130": ("sky130", 1.8), "sg13g2": ("ihp-sg13g2", 1.2)}
+
+
+def scratch_config(root, kit, devices, name="probe"):
+    """Views of `devices` under root/cells and a tt-only configuration of them
+    with parasitics "c"; returns the configuration's file name."""
+    signoff_kit, vdd = SIGNOFF_KIT[kit]
+    names = []
+    for device in devices:
+        device.write(root / "cells" / f"{device.name}.gds", root / "cells" / f"{device.name}.spice")
+        names.append(f'"{device.name}"')
+    path = root / f"{name}.toml"
+    path.write_text(
+        f'kind = "analog"\nkit = "{signoff_kit}"\nname = "{name}"\n'
+        f'[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = {vdd}\ntemp = 27\n'
+        f'[library]\ncells = [{", ".join(names)}]\nlayout = "cells/{{cell}}.gds"\n'
+        'schematic = "cells/{cell}.spice"\nparasitics = "c"\n')
+    return path.name
+
+
+def scratch_signoff(root, kit, devices, only):
+    """signoff run --only `only` on the devices; the run and its report's checks."""
+    config = scratch_config(root, kit, devices)
+    done = subprocess.run(["signoff", "run", config, "--only", only, "--out", "out"], cwd=root,
+                          capture_output=True, text=True, timeout=300)
+    report = root / "out" / "report.json"
+    checks = json.loads(report.read_text())["checks"] if report.is_file() else {}
+    return done, checks

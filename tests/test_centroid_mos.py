@@ -5,11 +5,11 @@
 import fractions
 import math
 import re
-import subprocess
 
 import klayout.db as db
 import pytest
 
+from conftest import scratch_signoff
 from shrubcell import KitError, LayoutError
 from shrubcell.primitives.centroid import Mirror, Pair, centroid
 
@@ -353,31 +353,8 @@ def test_unknown_kit_refused():
 # Sign-off DRC and LVS of the matched cells
 # ----------------------------------------------------------------------------
 
-PROBE = """\
-kind = "analog"
-kit = "{signoff_kit}"
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = {vdd}
-temp = 27
-[library]
-cells = ["cc_pair", "cc_mirror"]
-layout = "cells/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-parasitics = "c"
-"""
-
-
-@pytest.mark.parametrize("kit, signoff_kit, vdd", [("sky130", "sky130", 1.8),
-                                                   ("sg13g2", "ihp-sg13g2", 1.2)])
-def test_signoff_drc_and_lvs(tmp_path, kit, signoff_kit, vdd):
-    for make in SIGNOFF_CELLS[kit]:
-        device = make()
-        device.write(tmp_path / "cells" / f"{device.name}.gds",
-                     tmp_path / "cells" / f"{device.name}.spice")
-    (tmp_path / "probe.toml").write_text(PROBE.format(signoff_kit=signoff_kit, vdd=vdd))
-    done = subprocess.run(["signoff", "run", "probe.toml", "--only", "drc,lvs"], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=300)
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_signoff_drc_and_lvs(tmp_path, kit):
+    done, _ = scratch_signoff(tmp_path, kit, [make() for make in SIGNOFF_CELLS[kit]], "drc,lvs")
     assert "PASS  drc          2 of 2" in done.stdout, done.stdout
     assert "PASS  lvs          2 of 2" in done.stdout, done.stdout

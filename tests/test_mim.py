@@ -2,13 +2,13 @@
 # test_mim.py      MIM unit and common-centroid MIM array
 # ----------------------------------------------------------------------------
 
-import json
 import math
 import subprocess
 
 import klayout.db as db
 import pytest
 
+from conftest import scratch_config, scratch_signoff
 from shrubcell import KitError, LayoutError, kits
 from shrubcell.kits import sky130 as sky130_kit
 from shrubcell.primitives import centroid, mim
@@ -358,29 +358,10 @@ def test_ports_labelled_once(kit, w):
 # Sign-off on a scratch configuration
 # ----------------------------------------------------------------------------
 
-SIGNOFF_KIT = {"sky130": ("sky130", 1.8), "sg13g2": ("ihp-sg13g2", 1.2)}
-
-
-def _config(root, kit):
-    name, vdd = SIGNOFF_KIT[kit]
-    path = root / "probe.toml"
-    path.write_text(
-        f'kind = "analog"\nkit = "{name}"\nname = "mim_{kit}"\n'
-        f'[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = {vdd}\ntemp = 27\n'
-        '[library]\ncells = ["mim_array"]\nlayout = "cells/{cell}.gds"\n'
-        'schematic = "cells/{cell}.spice"\nparasitics = "c"\n')
-    return path.name
-
-
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_signoff_drc_and_lvs(kit, tmp_path):
-    array = mim_array(kit)
-    array.write(tmp_path / "cells" / "mim_array.gds", tmp_path / "cells" / "mim_array.spice")
-    done = subprocess.run(["signoff", "run", _config(tmp_path, kit), "--only", "drc,lvs",
-                           "--out", "out"],
-                          cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    done, checks = scratch_signoff(tmp_path, kit, [mim_array(kit)], "drc,lvs")
     assert done.returncode == 0, done.stdout + done.stderr
-    checks = json.loads((tmp_path / "out" / "report.json").read_text())["checks"]
     for check in ("drc", "lvs"):
         items = [(item["name"], item["status"]) for item in checks[check]["items"]]
         assert items == [("mim_array", "pass")], checks[check]
@@ -391,8 +372,8 @@ def test_signoff_drc_and_lvs(kit, tmp_path):
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
 def test_extracted_ratio_within_one_percent(kit, tmp_path):
     array = mim_array(kit)
-    array.write(tmp_path / "cells" / "mim_array.gds", tmp_path / "cells" / "mim_array.spice")
-    done = subprocess.run(["signoff", "extract", _config(tmp_path, kit), "mim_array"],
+    config = scratch_config(tmp_path, kit, [array])
+    done = subprocess.run(["signoff", "extract", config, "mim_array"],
                           cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     text = (tmp_path / "build" / "extracted" / "mim_array.spice").read_text()

@@ -5,11 +5,11 @@
 import json
 import re
 import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
+from conftest import scratch_signoff
 from shrubcell import KitError, LayoutError, kits, sim
 from shrubcell.measure import read, within
 from shrubcell.primitives.mos import MultiFinger
@@ -427,21 +427,6 @@ def test_pmos_rule_missing_from_both_files(copied_sg13g2, field, rule):
 # Sign-off DRC and LVS (and pex on SG13G2) in a scratch configuration
 # ----------------------------------------------------------------------------
 
-SIGNOFF_CONFIG = """\
-kind = "analog"
-kit = "{kit}"
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = {vdd}
-temp = 27
-[library]
-cells = [{cells}]
-layout = "cells/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-parasitics = "c"
-"""
-
 # ring with both gate ends and a split diffusion; strips at the reach limit
 SIGNOFF_CELLS = {
     "sky130": [("ring_both", 2.0, 3, {"gate_ends": "both"}),
@@ -452,16 +437,9 @@ SIGNOFF_CELLS = {
 
 
 def _signoff(tmp_path, kit, only):
-    names = []
-    for name, wf, nf, options in SIGNOFF_CELLS[kit]:
-        pmos(kit, wf, nf, name=name, **options).write(tmp_path / "cells" / f"{name}.gds",
-                                                      tmp_path / "cells" / f"{name}.spice")
-        names.append(f'"{name}"')
-    signoff_kit, vdd = {"sky130": ("sky130", 1.8), "sg13g2": ("ihp-sg13g2", 1.2)}[kit]
-    (tmp_path / "pmos.toml").write_text(
-        SIGNOFF_CONFIG.format(kit=signoff_kit, vdd=vdd, cells=", ".join(names)))
-    done = subprocess.run(["signoff", "run", "pmos.toml", "--only", only], cwd=tmp_path,
-                          capture_output=True, text=True)
+    devices = [pmos(kit, wf, nf, name=name, **options)
+               for name, wf, nf, options in SIGNOFF_CELLS[kit]]
+    done, _ = scratch_signoff(tmp_path, kit, devices, only)
     return done.stdout
 
 
