@@ -110,6 +110,9 @@ mim_array   SG13G2   25 units in a p-tap ring on B  16 dummy units            0.
 The figures below come from ``signoff run signoff/match_KIT.toml`` on commit
 61be889 (2026-12-25), and both runs end in ``SIGNOFF PASS``. DRC, LVS and
 extraction (Magic, parasitics ``c``) pass for all three cells of both kits.
+The architecture names the project's own R and C counter for the SG13G2
+structures, which is not built yet and stands in the pending list, so
+Magic's extraction is used on both kits.
 Neither SKY130 deck checks psd.5a, the p implant's enclosure of p diffusion,
 so a ``tool:`` row stays in the pending list for it and the primitives hold
 it themselves (design review, case M3). The matching rows are sigmas over 30 fixed-seed

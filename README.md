@@ -37,11 +37,13 @@ checked with `python3 -m shrubcell.checks --kit KIT GDS ...`.
 `make all` builds the sweep cells and the matched structures of both kits (the structures go to
 `BUILD/KIT/match/`). `signoff run signoff/match_KIT.toml` checks them, extracts them with
 parasitics `c`, runs the pair offset, mirror ratio and capacitor ratio decks on the extracted
-netlists (30 mismatch samples at `tt`) and plants the two check-layout faults. It ends in
-`SIGNOFF OPEN` on both kits, because the MIM array's ratio row is unmet and pending.
-`.ci/run` is what CI runs. It runs `signoff run` whole on `mos_sky130`, `mos_sg13g2`,
-`match_sky130` and `match_sg13g2`, fails on any verdict but PASS or OPEN, and passes with
-an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). The variables `KIT` (`sky130` or `sg13g2`),
+netlists (30 mismatch samples at `tt`) and plants the two check-layout faults. Both runs end
+in `SIGNOFF PASS`. `signoff/pending` still holds a `tool:` row for SKY130's psd.5a, a rule
+that neither deck of that kit checks and that the primitives hold themselves.
+
+`.ci/run` is what CI runs. It runs `make check-layout` after the build, then `signoff run`
+whole on `mos_sky130`, `mos_sg13g2`, `match_sky130` and `match_sg13g2`, fails on any verdict
+but PASS or OPEN, and passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). The variables `KIT` (`sky130` or `sg13g2`),
 `BUILD` (one folder name, default `build`) and `DATE` are taken as written and reach each
 command as one word.
 
