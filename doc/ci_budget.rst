@@ -194,7 +194,11 @@ test``, while the whole run stays within 15 % of its 60 minutes. ``match_sky130`
 ``match_sg13g2`` ended in ``SIGNOFF PASS`` and both ``mos_*`` configurations
 in ``SIGNOFF OPEN`` through pending rows only.
 
-Each ``match_*`` run was then timed alone three times on the same commit,
+The same whole run on commit 58235ec, which adds ``make check-layout`` to
+CI, exited 0 in 644.9 s with 351.1 s inside pytest. The run times of the
+tests vary by that much from run to run on this machine.
+
+Each ``match_*`` run was then timed alone three times on commit 97e34f0,
 pinned to two cores, with ``build/`` from ``make all``. The medians are given
 in the following table, against the architecture's budget of 3 minutes for
 each.
