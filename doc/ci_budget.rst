@@ -195,8 +195,9 @@ test``, while the whole run stays within 15 % of its 60 minutes. ``match_sky130`
 in ``SIGNOFF OPEN`` through pending rows only.
 
 The same whole run on commit 58235ec, which adds ``make check-layout`` to
-CI, exited 0 in 644.9 s with 351.1 s inside pytest. The run times of the
-tests vary by that much from run to run on this machine.
+CI and shares one scratch sign-off helper among the tests, exited 0 in
+644.9 s with 351.1 s inside pytest. The cause of the 48 s more inside pytest
+was not looked into.
 
 Each ``match_*`` run was then timed alone three times on commit 97e34f0,
 pinned to two cores, with ``build/`` from ``make all``. The medians are given
