@@ -4,6 +4,7 @@
 
 import json
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -22,6 +23,23 @@ def sky130():
 @pytest.fixture(scope="session")
 def sg13g2():
     return kits.load("sg13g2")
+
+
+SG13G2_TECH = ("ihp-sg13g2", "libs.tech", "klayout", "tech")
+
+
+@pytest.fixture
+def copied_kit(tmp_path, monkeypatch):
+    """The SG13G2 layer file and rule files in a scratch PDK_ROOT; returns its tech folder."""
+    source = kits.pdk_root()
+    tech = tmp_path.joinpath(*SG13G2_TECH)
+    (tech / "drc" / "rule_decks").mkdir(parents=True)
+    shutil.copy(source.joinpath(*SG13G2_TECH, "sg13g2.lyp"), tech)
+    for name in ("sg13g2_tech_default.json", "sg13g2_maximal.drc"):
+        shutil.copy(source.joinpath(*SG13G2_TECH, "drc", "rule_decks", name),
+                    tech / "drc" / "rule_decks")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tech
 
 
 def _build(tmp_path_factory, kit):

@@ -4,7 +4,6 @@
 
 import json
 import re
-import shutil
 
 import klayout.db as db
 import pytest
@@ -383,20 +382,10 @@ def test_pmos_rule_values(kit, key):
     assert kits.load(kit).rule(key) == DOCUMENTED[kit, key]
 
 
-TECH = ("ihp-sg13g2", "libs.tech", "klayout", "tech")
-
-
 @pytest.fixture
-def copied_sg13g2(tmp_path, monkeypatch):
-    """The SG13G2 layer file and rule files in a scratch PDK_ROOT."""
-    source = kits.pdk_root()
-    tech = tmp_path.joinpath(*TECH)
-    (tech / "drc" / "rule_decks").mkdir(parents=True)
-    shutil.copy(source.joinpath(*TECH, "sg13g2.lyp"), tech)
-    for name in ("sg13g2_tech_default.json", "sg13g2_maximal.drc"):
-        shutil.copy(source.joinpath(*TECH, "drc", "rule_decks", name), tech / "drc" / "rule_decks")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return tech / "drc" / "rule_decks"
+def copied_sg13g2(copied_kit):
+    """The rule deck folder of a scratch copy of the SG13G2 kit files."""
+    return copied_kit / "drc" / "rule_decks"
 
 
 def _drop(decks, field, rule):

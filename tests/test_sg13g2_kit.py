@@ -3,15 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import json
-import shutil
 
 import pytest
 
 from shrubcell import KitError, LayoutError, kits
 from shrubcell.kits import sg13g2
 from shrubcell.primitives.mos import MultiFinger
-
-TECH = ("ihp-sg13g2", "libs.tech", "klayout", "tech")
 
 
 def mos(**change):
@@ -75,19 +72,6 @@ def test_unknown_resistance_corner(res):
 # ----------------------------------------------------------------------------
 # Missing and garbled kit files
 # ----------------------------------------------------------------------------
-
-@pytest.fixture
-def copied_kit(tmp_path, monkeypatch):
-    """The kit's layer file, rule files and tech files in a scratch PDK_ROOT."""
-    source = kits.pdk_root()
-    tech = tmp_path.joinpath(*TECH)
-    (tech / "drc" / "rule_decks").mkdir(parents=True)
-    shutil.copy(source.joinpath(*TECH, "sg13g2.lyp"), tech)
-    for name in ("sg13g2_tech_default.json", "sg13g2_maximal.drc"):
-        shutil.copy(source.joinpath(*TECH, "drc", "rule_decks", name), tech / "drc" / "rule_decks")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    return tech
-
 
 def test_copied_kit_loads(copied_kit):
     assert kits.load("sg13g2").rule("licon") == 160
