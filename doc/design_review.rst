@@ -535,14 +535,14 @@ faults. Runs named here were made on 2026-12-25.
      - Test or run
    * - M1
      - found here: the MIM array's extracted ratio read −2.25 % (SKY130) and
-       −4.29 % (SG13G2) of 8 at ``tt``, because the TA and TB tracks were drawn
+       −4.29 % (SG13G2) of 8 at ``tt`` (commit d652b37), because the TA and TB tracks were drawn
        alike and coupled to metal at the BOT potential beside them, which adds
        the same capacitance to both groups whatever their unit count
      - high
      - the tracks are shielded by metal tied to B, and the bottom plate spines
        narrowed (two attempts, Matched structures, section 4.3); the ratio reads
        +0.13 % and −0.24 % at worst
-     - own row ``cap_ratio_error`` (0.5 %) in both ``match_*`` runs;
+     - own row ``cap_ratio_error`` (0.5 %) in both ``match_*`` runs on commit 61be889;
        ``test_extracted_ratio_within_one_percent``
    * - M2
      - found here: "one dummy deleted" from a row end of two dummies leaves the
@@ -579,7 +579,7 @@ faults. Runs named here were made on 2026-12-25.
        bypasses the ratio in the amplifier
      - medium
      - none yet; the B shield between the tracks lowered it from 4.50 fF and 2.30 fF
-     - extracted netlists of the ``match_*`` runs
+     - extracted netlists of the ``match_*`` runs on commit 97e34f0
    * - M7
      - found here: the B shield of M1 raises each top plate's capacitance to B
        about fivefold (SKY130 TA 4.6 fF to 23.4 fF, SG13G2 TA 5.6 fF to 32.0 fF);
@@ -587,4 +587,5 @@ faults. Runs named here were made on 2026-12-25.
        but at the amplifier's X node it lowers the feedback factor by a few percent
      - medium
      - none yet; to be held by the amplifier's gain and noise rows
-     - extracted netlists of the ``match_*`` runs
+     - extracted netlists of the ``match_*`` runs on commit 97e34f0; the figures
+       before the shield are from a probe extraction of commit c6afe50

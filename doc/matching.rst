@@ -61,7 +61,8 @@ them, and each net's busses are joined in metal 2 at both ends. Row 2 takes
 its bus order the other way round from row 1, so every stub, bus and join has
 the same length for both groups, and the extracted capacitances of A and B
 agree to every printed digit (DA to S and DB to S read 6.78 fF on SKY130 and
-6.82 fF on SG13G2).
+6.82 fF on SG13G2 in the extracted netlists of the match runs on commit
+97e34f0, 2026-12-25).
 
 The mirror's rows are palindromes of units, so each group's centroid lies at
 the row's centre. With one reference unit per row, the reference sits in the
@@ -167,7 +168,10 @@ ff_cold     +0.127 %     −0.240 %     93.8 fF / 89.0 fF
 The first drawing read −2.25 % (SKY130) and −4.29 % (SG13G2) at ``tt``. Its
 TA and TB tracks were drawn alike, and they coupled sideways to metal at the
 BOT potential, so each group gained the same capacitance whatever its unit
-count (design review, case M1). The following table records the attempts.
+count (design review, case M1). The following table records the attempts,
+each measured with ``signoff sim signoff/match_KIT.toml caps --samples 0`` at
+the three corners on 2026-12-25: attempt 0 on commit d652b37, attempt 1 on an
+uncommitted work tree between them, attempt 2 on commit 2fd845f.
 
 ========= ================================================ ===================== =====================
 Attempt   Drawn                                            SKY130, worst corner  SG13G2, worst corner
@@ -179,7 +183,8 @@ Attempt   Drawn                                            SKY130, worst corner 
 
 The shield raises each top plate's capacitance to B about fivefold (case M7),
 and the capacitance between TA and TB is 2.82 fF on SKY130 and 1.46 fF on
-SG13G2 (case M6). The caps deck holds both top plates at a virtual ground
+SG13G2 (case M6), both read from the extracted netlists of the match runs on
+commit 97e34f0. The caps deck holds both top plates at a virtual ground
 and sees neither.
 
 5 Faults
