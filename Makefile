@@ -34,7 +34,7 @@ ifneq ($(words $(BUILD)),1)
   $(error BUILD = '$(BUILD)' must be one folder name without spaces)
 endif
 
-.PHONY: study sweep all install test check-layout split attempts plots clean
+.PHONY: study sweep all schematics install test check-layout split attempts plots clean
 
 # ----------------------------------------------------------------------------
 # Study and builds
@@ -48,9 +48,14 @@ study: sweep
 sweep: install
 	"$$MAKE_PYTHON" -m shrubcell.build --kit $(KIT) --out "$$MAKE_BUILD"
 
-# every kit built so far
+# every kit built so far, and the amplifier's schematics
 all: install
 	@set -e; for kit in $(KITS); do "$$MAKE_PYTHON" -m shrubcell.build --kit $$kit --out "$$MAKE_BUILD"; done
+	"$$MAKE_PYTHON" -m shrubcell.schematics --kit sky130 --out "$$MAKE_BUILD"
+
+# xschem netlists of the amplifier cells, drawn on SKY130 only
+schematics:
+	"$$MAKE_PYTHON" -m shrubcell.schematics --kit sky130 --out "$$MAKE_BUILD"
 
 # Install once per build folder, so that parallel splits do not reinstall at
 # once, and again where another clone has installed its own tree since.
