@@ -41,6 +41,29 @@ netlists (30 mismatch samples at `tt`) and plants the two check-layout faults. B
 in `SIGNOFF PASS`. `signoff/pending` still holds a `tool:` row for SKY130's psd.5a, a rule
 that neither deck of that kit checks and that the primitives hold themselves.
 
+`make schematics` writes the netlists of the amplifier cells drawn in xschem
+(`design/sky130/*.sch`) to `BUILD/design/sky130/CELL.spice`, and `make all` writes them too.
+xschem runs in batch with `design/sky130/xschemrc`, which sources the kit's xschemrc and adds
+its own folder to the symbol path, so own symbols are placed as `CELL.sym` from any folder.
+Each top cell is written as a `.subckt` whose ports follow the pin order of its symbol. The
+command fails, naming the schematic, where xschem fails, reports an error or cannot load a
+symbol. It also fails where an instance of a subcircuit defined in the netlist carries `m=` or
+`mult=`, because ngspice can drop the multiplier of a subcircuit. Such instances are repeated
+instead, and own symbols have the format `@name @pinlist @symname`, which writes no multiplier.
+
+The cells drawn so far are listed in the following table.
+
+| Cell         | Ports, in order           | Contents |
+|--------------|---------------------------|----------|
+| `ch_in`      | A B YA YB P1 P2 VSS       | input chopper CH1, four `nfet_01v8_lvt` W=4 L=0.15 |
+| `ch_fb`      | A B YA YB P1 P2 VSS       | feedback chopper CH3, four `nfet_01v8` W=1 L=0.15 |
+| `ch_out`     | A B YA YB P1 P2 VDD       | output chopper CH2 (near 1.15 V), four `pfet_01v8_lvt` W=2 L=0.35 |
+| `pseudo_res` | A B                       | two `pfet_01v8` W=0.42 L=1 in series, gate and body of each on its own outer terminal |
+| `clockgen`   | CLK RST PH1 PH2 VDD VSS   | NOR of CLK and RST, then two inverters: PH1 is CLK or RST, PH2 its complement |
+
+In every chopper, A-YA and B-YB conduct while P1 is high, and A-YB and B-YA while P2 is high.
+The pMOS switches of `ch_out` conduct on a low gate, so its straight pair is driven by P2.
+
 `.ci/run` is what CI runs. It runs `make check-layout` after the build, then `signoff run`
 whole on `mos_sky130`, `mos_sg13g2`, `match_sky130` and `match_sg13g2`, fails on any verdict
 but PASS or OPEN, and passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). The variables `KIT` (`sky130` or `sg13g2`),
@@ -166,6 +189,7 @@ on the machine.
 | KLayout           | 0.30    | DRC deck of the kit (run by `signoff`); the PyPI module's `klayout.pex` extracts the gate net |
 | Magic             | 8.3     | DRC, extraction (run by `signoff`) |
 | netgen            | 1.5     | LVS (run by `signoff`) |
+| xschem            | 3.4     | schematics and netlists of the amplifier cells |
 | SKY130A, SG13G2   |         | the kits under `$PDK_ROOT` |
 
 `signoff run signoff/NAME.toml` judges one design. Only a last line of `SIGNOFF PASS` is signed
@@ -191,11 +215,13 @@ the two commands.
 | `shrubcell/extract/`      | own gate net extraction from the GDS (klayout.db and `klayout.pex`) |
 | `shrubcell/study/`        | `rg` and `rf` benches, Y-parameter figures, study table |
 | `shrubcell/checks/`       | own layout checks of a GDS against the kit tables: guard rings, dummies, centroid error (`make check-layout`) |
+| `shrubcell/schematics.py` | `make schematics` command: xschem netlists of the amplifier cells and the own-multiplier check |
 | `shrubcell/build.py`      | build command: the sweep cells and their table, the matched structures (`--match`), or one split's views |
 | `shrubcell/split.py`      | `make split` command: one split built, checked, simulated and extracted |
 | `benches/KIT/match_*.sp`  | pair offset, mirror ratio and capacitor ratio decks of the matched structures |
 | `benches/sky130/`         | `od8`/`od16` attempts (`make attempts`, outside CI), the island-gap weight bench and the drawing-time benchmark |
 | `benches/sg13g2/`         | `od8`/`od16` attempts and narrow fingers in the models (`make attempts KIT=sg13g2`, outside CI), the schematic against the extracted `w2n32` (`prelayout.py`) |
+| `design/sky130/`          | xschem schematics and symbols of the amplifier cells, and their xschemrc |
 | `signoff/`                | one configuration per design, the locked limits and `pending` |
 | `tests/`                  | pytest; `tests/cases/` holds own inputs, `tests/faults/` the planted patches |
 | `doc/`                    | datasheets, the study report and its plot script, the design review |
