@@ -10,6 +10,7 @@ import pytest
 
 from conftest import ROOT
 from shrubcell import schematics, sim
+from shrubcell.ccia import spice
 
 CASES = ROOT / "tests" / "cases" / "schematics"
 DESIGN = ROOT / "design" / "sky130"
@@ -20,7 +21,15 @@ PORTS = {
     "ch_out":     ["A", "B", "YA", "YB", "P1", "P2", "VDD"],
     "pseudo_res": ["A", "B"],
     "clockgen":   ["CLK", "RST", "PH1", "PH2", "VDD", "VSS"],
+    "ota":        ["INP", "INN", "OUTP", "OUTN", "PH1", "PH2", "VBP", "VCP", "VCN", "VBN",
+                   "VTRIM", "VBL", "VDD", "VSS"],
+    "cmfb":       ["OUTP", "OUTN", "VREF", "VBP", "VTRIM", "VDD", "VSS"],
+    "bias":       ["IREF", "VBP", "VBN", "VCN", "VCP", "VBL", "VREF", "VDD", "VSS"],
+    "ccia":       ["VINP", "VINN", "VOUTP", "VOUTN", "CLK", "RST", "IREF", "VDD", "VSS"],
 }
+
+KIT_PREFIX = "sky130_fd_pr__"
+UNITS      = 100      # input capacitor units a side
 
 VDD        = 1.8
 STEP_V     = 0.01     # drive across a switch
@@ -75,6 +84,46 @@ def test_cells_carry_the_drawn_devices(netlists):
     text = (netlists / "pseudo_res.spice").read_text()
     assert re.search(r"^XMA M A A A sky130_fd_pr__pfet_01v8 L=1 W=0.42 ", text, re.MULTILINE)
     assert re.search(r"^XMB M B B B sky130_fd_pr__pfet_01v8 L=1 W=0.42 ", text, re.MULTILINE)
+
+
+def _body(text, cell):
+    """The lines of one .subckt, without its .subckt and .ends lines."""
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    assert match, f"no .subckt {cell} ... .ends"
+    return match.group(1).splitlines()
+
+
+def test_input_capacitors_are_100_units_a_side(netlists):
+    body = _body((netlists / "ccia.spice").read_text(), "ccia")
+    for side, plates in (("CIP", "XP IP"), ("CIN", "XN IN")):
+        units = [line for line in body if line.startswith(f"X{side}[")]
+        assert len(units) == UNITS, side
+        assert sorted(int(re.match(rf"X{side}\[(\d+)\]", line).group(1)) for line in units) \
+            == list(range(UNITS))
+        assert all(line.endswith(f"] {plates} sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1")
+                   for line in units), side
+    assert sum("sky130_fd_pr__cap_mim_m3_1" in line for line in body) == 2 * UNITS + 2
+
+
+def test_ccia_netlist_defines_every_own_subcircuit(netlists):
+    netlist = spice.read(netlists / "ccia.spice")
+    used = {element.model for subckt in netlist.subckts.values()
+            for element in subckt.elements if element.letter == "x"}
+    own = {model for model in used if not model.startswith(KIT_PREFIX)}
+    assert own == {"clockgen", "bias", "ch_in", "ch_fb", "ch_out", "pseudo_res", "ota", "cmfb"}
+    assert own <= set(netlist.subckts)
+
+
+def test_ccia_flattens_to_kit_devices(netlists):
+    flat = spice.flatten(spice.read(netlists / "ccia.spice"), "ccia")
+    assert flat.ports == [port.lower() for port in PORTS["ccia"]]
+    assert all(element.model.startswith(KIT_PREFIX) for element in flat.elements)
+    assert {"xota_fp", "xota_tail", "vbl", "xp", "vcm", "vtrim"} <= flat.nets()
+
+    # RST switches keep their body on the X node
+    switches = {element.name: element.nodes for element in flat.elements
+                if element.name in ("xsr1", "xsr2")}
+    assert switches == {"xsr1": ["xp", "rst", "fbp", "xp"], "xsr2": ["xn", "rst", "fbn", "xn"]}
 
 
 def test_own_symbols_are_found_from_any_folder(tmp_path, monkeypatch):

@@ -33,7 +33,7 @@ C {devices/ipin.sym} -400 100 0 0 {name=p5 lab=P1}
 C {devices/ipin.sym} -400 140 0 0 {name=p6 lab=P2}
 C {devices/iopin.sym} -400 180 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 60 0 1 {name=l2 sig_type=std_logic lab=YA}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l3 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 60 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=M2
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 270 60 0 1 {name=l6 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 190 0 0 0 {name=l7 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 310 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M3
-W=4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 520 60 0 1 {name=l10 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l11 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 0 0 0 {name=M4
-W=4
+W=8
 L=0.15
 nf=1
 mult=1

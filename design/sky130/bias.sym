@@ -1,0 +1,46 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* bias.sym      Symbol of the bias generator
+* ----------------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
+L 4 -100 -60 -80 -60 {}
+L 4 80 -60 100 -60 {}
+L 4 80 -40 100 -40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 0 100 0 {}
+L 4 80 20 100 20 {}
+L 4 80 40 100 40 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=IREF dir=in}
+B 5 97.5 -62.5 102.5 -57.5 {name=VBP dir=out}
+B 5 97.5 -42.5 102.5 -37.5 {name=VBN dir=out}
+B 5 97.5 -22.5 102.5 -17.5 {name=VCN dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=VCP dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=VBL dir=out}
+B 5 97.5 37.5 102.5 42.5 {name=VREF dir=out}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {IREF} -75 -66 0 0 0.2 0.2 {}
+T {VBP} 75 -66 0 1 0.2 0.2 {}
+T {VBN} 75 -46 0 1 0.2 0.2 {}
+T {VCN} 75 -26 0 1 0.2 0.2 {}
+T {VCP} 75 -6 0 1 0.2 0.2 {}
+T {VBL} 75 14 0 1 0.2 0.2 {}
+T {VREF} 75 34 0 1 0.2 0.2 {}
+T {VDD} -10 -75 0 0 0.2 0.2 {}
+T {VSS} -10 63 0 0 0.2 0.2 {}
+T {@symname} -80 -105 0 0 0.3 0.3 {}
+T {@name} 40 85 0 0 0.2 0.2 {}

@@ -51,18 +51,28 @@ symbol. It also fails where an instance of a subcircuit defined in the netlist c
 `mult=`, because ngspice can drop the multiplier of a subcircuit. Such instances are repeated
 instead, and own symbols have the format `@name @pinlist @symname`, which writes no multiplier.
 
-The cells drawn so far are listed in the following table.
+The cells of the amplifier are listed in the following table, the top cell `ccia` last.
 
-| Cell         | Ports, in order           | Contents |
-|--------------|---------------------------|----------|
-| `ch_in`      | A B YA YB P1 P2 VSS       | input chopper CH1, four `nfet_01v8_lvt` W=4 L=0.15 |
-| `ch_fb`      | A B YA YB P1 P2 VSS       | feedback chopper CH3, four `nfet_01v8` W=1 L=0.15 |
-| `ch_out`     | A B YA YB P1 P2 VDD       | output chopper CH2 (near 1.15 V), four `pfet_01v8_lvt` W=2 L=0.35 |
-| `pseudo_res` | A B                       | two `pfet_01v8` W=0.42 L=1 in series, gate and body of each on its own outer terminal |
-| `clockgen`   | CLK RST PH1 PH2 VDD VSS   | NOR of CLK and RST, then two inverters: PH1 is CLK or RST, PH2 its complement |
+| Cell         | Ports, in order                                             | Contents |
+|--------------|-------------------------------------------------------------|----------|
+| `ch_in`      | A B YA YB P1 P2 VSS                                         | input chopper CH1, four `nfet_01v8_lvt` W=8 L=0.15 |
+| `ch_fb`      | A B YA YB P1 P2 VSS                                         | feedback chopper CH3, four `nfet_01v8` W=1 L=0.15 |
+| `ch_out`     | A B YA YB P1 P2 VDD                                         | output chopper CH2 (near 1.15 V), four `pfet_01v8_lvt` W=2 L=0.35 |
+| `pseudo_res` | A B                                                         | two `pfet_01v8` W=0.42 L=1 in series, gate and body of each on its own outer terminal |
+| `clockgen`   | CLK RST PH1 PH2 VDD VSS                                     | NOR of CLK and RST, then two inverters: PH1 is CLK or RST, PH2 its complement |
+| `ota`        | INP INN OUTP OUTN PH1 PH2 VBP VCP VCN VBN VTRIM VBL VDD VSS | two-stage OTA, lvt pMOS pair into a folded cascode, `ch_out` between the stages, Miller capacitors with series resistors |
+| `cmfb`       | OUTP OUTN VREF VBP VTRIM VDD VSS                            | output common-mode sense, two lvt pMOS pairs comparing OUTP and OUTN with VREF |
+| `bias`       | IREF VBP VBN VCN VCP VBL VREF VDD VSS                       | IREF mirrored to VBP, one diode-loaded branch each for VBN, VBL, VCN, VCP and VREF |
+| `ccia`       | VINP VINN VOUTP VOUTN CLK RST IREF VDD VSS                  | top cell, input capacitors of 100 MIM units W=7 L=7 a side, Cf of one unit, every cell above |
 
 In every chopper, A-YA and B-YB conduct while P1 is high, and A-YB and B-YA while P2 is high.
 The pMOS switches of `ch_out` conduct on a low gate, so its straight pair is driven by P2.
+
+The sinks of `ota` reach VSS through the start-up device MZ, which VTRIM from `cmfb` turns on,
+so the main sinks stay off while the common-mode trim is off. In `ccia`, the input capacitors
+are the vector instances `XCIP[99:0]` and `XCIN[99:0]` with their top plate on the X node, and
+xschem writes 100 lines for each. The RST switches across Cf have their body on the X node, so
+that no junction at X leaks to a rail. The netlist of `ccia` holds every subcircuit it uses.
 
 `.ci/run` is what CI runs. It runs `make check-layout` after the build, then `signoff run`
 whole on `mos_sky130`, `mos_sg13g2`, `match_sky130` and `match_sg13g2`, fails on any verdict
