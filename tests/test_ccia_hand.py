@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_ccia_hand.py      ccia bench figures against hand values
+# test_ccia_hand.py      ccia benches on the drawn netlist, hand values
 # ----------------------------------------------------------------------------
 
 import math
@@ -119,3 +119,10 @@ def test_supply_current_against_branch_sum(netlist, tmp_path):
         printed = sim.run(deck, tmp_path / f"branches_{clock}", names)
         sums.append(sum(printed.values()) * 1e6 + 1.0)
     assert idd_ua == pytest.approx(max(sums), rel=0.01), (idd_ua, sums)
+
+
+@pytest.mark.parametrize("listing", ["saturated.txt", "loop_break.txt"])
+def test_committed_lists_find_every_device(netlist, listing):
+    flat = bench.flat_ccia(netlist)
+    found = spice.find(flat, spice.read_entries(bench.DECKS / listing))
+    assert found and all(devices for _, devices in found)

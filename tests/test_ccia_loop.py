@@ -335,11 +335,3 @@ def test_stand_in_prints_every_figure(tmp_path, monkeypatch):
     assert ".subckt ccia vinp vinn voutp voutn clk rst iref vdd vss voutp_drv voutn_drv" \
         in written
 
-
-def test_committed_break_list_holds_no_entry_yet(tmp_path, monkeypatch, capsys):
-    environment(monkeypatch, tmp_path / "run", header(tmp_path))
-    monkeypatch.chdir(bench.ROOT)
-    assert loop.main([]) == 1
-    out, err = capsys.readouterr()
-    assert out == ""
-    assert "ccia loop at tt: device list benches/sky130/ccia/loop_break.txt holds no entry" in err

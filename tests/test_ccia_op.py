@@ -296,9 +296,3 @@ def test_missing_environment_and_ports(tmp_path, monkeypatch, capsys):
     assert re.search(r"\.subckt ccia has ports vinn vinp .*, the benches wire vinp vinn",
                      capsys.readouterr().err)
 
-
-def test_committed_list_holds_no_entry_yet(tmp_path, monkeypatch, capsys):
-    environment(monkeypatch, tmp_path / "run", header(tmp_path, kit=False))
-    monkeypatch.chdir(bench.ROOT)
-    assert op.main([]) == 1
-    assert "saturated.txt holds no entry" in capsys.readouterr().err

@@ -71,11 +71,14 @@ The pMOS switches of `ch_out` conduct on a low gate, so its straight pair is dri
 The sinks of `ota` reach VSS through the start-up device MZ, which VTRIM from `cmfb` turns on,
 so the main sinks stay off while the common-mode trim is off. In `ccia`, the input capacitors
 are the vector instances `XCIP[99:0]` and `XCIN[99:0]` with their top plate on the X node, and
-xschem writes 100 lines for each. The RST switches across Cf have their body on the X node, so
+xschem writes 100 lines for each. `signoff/ccia_sky130.toml` holds the amplifier's own rows on
+this netlist with three design benches, which each run alone as `signoff sim
+signoff/ccia_sky130.toml op --schematic --corner tt` (likewise `loop` and `core_noise`); the
+same benches run at the crossings with `benches/sky130/ccia/crossings.toml`. The RST switches across Cf have their body on the X node, so
 that no junction at X leaks to a rail. The netlist of `ccia` holds every subcircuit it uses.
 
 `.ci/run` is what CI runs. It runs `make check-layout` after the build, then `signoff run`
-whole on `mos_sky130`, `mos_sg13g2`, `match_sky130` and `match_sg13g2`, fails on any verdict
+whole on `mos_sky130`, `mos_sg13g2`, `match_sky130`, `match_sg13g2` and `ccia_sky130`, fails on any verdict
 but PASS or OPEN, and passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). The variables `KIT` (`sky130` or `sg13g2`),
 `BUILD` (one folder name, default `build`) and `DATE` are taken as written and reach each
 command as one word.
@@ -248,5 +251,7 @@ The documents under `doc/` are listed below.
   trends on both kits
 - Matched structures: the pair, mirror and MIM array of both kits, their centroid errors and
   matching figures
+- Chopper instrumentation amplifier, SKY130: blocks, devices, choices, the design-bench
+  figures at each corner and crossing, open points and the offset budget
 - Design review: each finding with its fix and the test or run that holds it
 - CI budget: measured run times on two cores
