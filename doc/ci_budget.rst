@@ -214,3 +214,23 @@ Step                               Wall time    Note
 
 In the whole run ``match_sg13g2`` reports 16 s for DRC, 5 s for LVS, 5 s for
 pex, 28 s for the benches and 3 s for the two faults; the checks overlap.
+
+8 Amplifier design benches
+==========================
+
+The three design benches of ``ccia_sky130`` were timed once each at ``tt``
+on one core (``taskset -c 3 signoff sim signoff/ccia_sky130.toml BENCH
+--schematic --corner tt``) on the tree of commit , 2026-12-25, with the
+netlist of the drawn schematics in ``build/``. The times are given in the
+following table.
+
+================ ============ ================================================
+Bench            Wall time    Note
+================ ============ ================================================
+``op``           3.8 s        two ``.op`` runs, one per clock phase
+``loop``         4.6 s        six AC sweeps of 181 points in one ngspice run
+``core_noise``   4.6 s        one ``.noise`` sweep from 100 Hz to 20 MHz
+================ ============ ================================================
+
+The whole ``signoff run signoff/ccia_sky130.toml`` runs them at three corners
+and the fold once more at ``ss``, −40 °C.

@@ -34,7 +34,8 @@ table with their fix and the test or run that holds each in this project.
      - amplifier ``.op`` has no DC path with the clock held
      - high
      - pseudo-resistors, continuous-time CMFB, ``RST``
-     - not built yet (``ccia_sky130:*``, ``ccia_sg13g2:*``)
+     - SKY130: ``op`` bench of the ``ccia_sky130`` run (section 8); SG13G2 not built yet
+       (``ccia_sg13g2:*``)
    * - R3
      - CI signs off layouts that nothing has built
      - high
@@ -79,7 +80,8 @@ table with their fix and the test or run that holds each in this project.
      - unchopped first-stage sources leave about 0.9 mV offset sigma
      - high
      - chop every first-stage current source
-     - not built yet (``ccia_*:*``)
+     - SKY130: CH2 at the folded cascode's output (``ota`` schematic, R34); the offset
+       bench is not written yet (``ccia_sky130:spec:offset``)
    * - R10
      - 8 µA tail misses noise at ``ss_hot`` on some seeds
      - high
@@ -158,7 +160,10 @@ written into the reason of the part's pending row. C5 was run in ngspice.
        0.3 V signal peak clips the 1.08 V SG13G2 supply
      - high
      - during ``RST`` hold the chopper phase and short each Cf, OTA stable at unity feedback
-     - not built yet; rule in ``ccia_sky130:*`` and ``ccia_sg13g2:*``
+     - SKY130: ``clockgen`` holds PH1 and ``XSR1``/``XSR2`` short Cf; unity-feedback
+       stability held by the ``pm_rst`` row (section 8); settling before ``RST`` falls
+       waits for the transient benches (``ccia_sky130:spec:gain``); SG13G2 in
+       ``ccia_sg13g2:*``
    * - C2
      - noise bench leaves out the input chopper's on-resistance (21 nV/√Hz for 20 kΩ at
        125 °C) and the pseudo-resistors
@@ -589,3 +594,112 @@ faults. Runs named here were made on 2026-12-25.
      - none yet; to be held by the amplifier's gain and noise rows
      - extracted netlists of the ``match_*`` runs on commit 97e34f0; the figures
        before the shield are from a probe extraction of commit c6afe50
+
+8 Cases of the amplifier schematic
+==================================
+
+The findings of the review of the amplifier items that bear on the SKY130
+schematic and its design benches are listed in the following table. Figures
+are from the ``ccia_sky130`` run of commit eff4dbb (2026-12-25) on the schematic, and
+from the crossing run of ``benches/sky130/ccia/crossings.toml`` on the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - a ``pfet_01v8`` pair needs its source above VDD
+     - high
+     - ``pfet_01v8_lvt`` pair 400 / 1, X and output common mode near 0.6 V
+     - ``sat_margin`` row (least 28.6 mV at ``ss_hot``; ``ff_cold`` see A4)
+   * - R21
+     - folding sinks add about as much noise as the pair
+     - high
+     - sinks ``nfet_01v8`` 1 / 20, trims 0.5 / 8 in strong inversion
+     - ``noise_fold`` row (28.6 nV/√Hz at ``ss_hot``)
+   * - R22, R23, R38
+     - the Miller compensation alone cannot hold the unity-feedback ``RST`` loop
+     - high
+     - permanent Rz of 114 kΩ (3.7 / gm2) in series with Cc of 1.2 pF, no current cut
+     - ``pm_rst`` row (52.6° at ``tt``, 54.0° at ``ss_hot``; ``ff_cold`` see A4)
+   * - R24, R42
+     - CH1 sized for the hot corner reads 44 to 52 nV/√Hz slow and cold
+     - high
+     - CH1 ``nfet_01v8_lvt`` 8 / 0.15 (369 Ω at ``tt``)
+     - ``noise_fold_cold`` row (21.0 nV/√Hz at ``ss``, −40 °C, 1.62 V)
+   * - R25
+     - a least margin over every device is negative because of the switches
+     - high
+     - named list ``benches/sky130/ccia/saturated.txt``, switches and diodes left out
+     - ``sat_margin`` row; ``test_ccia_op.py``
+   * - R26, R39
+     - a fold bound without the figure's own scatter flakes
+     - medium
+     - fold held at 31.1 nV/√Hz, the bound of a 0.1 s run
+     - ``noise_fold`` row; the noise item tightens it to the CI length it chooses
+   * - R27
+     - the held 1 kHz noise is mostly 1/f and cannot check a thermal hand value
+     - medium
+     - hand value compared with ``vn_white_nv``
+     - ``test_ccia_hand.py::test_white_noise_against_hand_value``
+   * - R31
+     - gate leakage through a 1 TΩ pseudo-resistor moves X unseen
+     - medium
+     - X printed by the ``op`` bench
+     - ``op.vx_v`` (0.642 V at ``tt``, 0.647 V at ``ss_hot``)
+   * - R34
+     - unchopped nMOS cascodes above CH2 leave about 25 µV of offset per mV
+     - high
+     - CH2 at the folded cascode's output, all first-stage devices chopped
+     - ``ota`` schematic; offset row not built yet (``ccia_sky130:spec:offset``)
+   * - R35
+     - a CMFB of high gain rings after every chopper edge
+     - medium
+     - CMFB pairs ``pfet_01v8_lvt`` 1 / 8 in strong inversion, trims in parallel with the sinks
+     - ``pm_cmfb`` row (55.4° at ``tt``, 58.1° at ``ss_hot``); the chopped check waits for
+       the transient benches
+   * - R40
+     - listed devices cannot be found after extraction
+     - high
+     - devices found by terminal nets in the flat netlist, worst finger taken
+     - ``test_ccia_spice.py``, ``test_ccia_op.py``
+   * - R43
+     - the default ``gmin`` pulls X in ``.op``
+     - medium
+     - ``gmin=1e-15`` in ``[spice] options``; the ``RST`` switch body on X, so no junction
+       at X reaches a rail
+     - ``op.vx_v``; X read 0.31 V with the body on VSS in a sketch
+   * - A1
+     - found here: the DC loop through the pseudo-resistors has a second solution with
+       X high, the pair off and both outputs at VDD
+     - high
+     - start-up device ``XMZ`` in series with the main sinks, gated by the CMFB
+     - ``op`` bench reaches the intended point at ``tt`` and ``ss_hot``; see A4
+   * - A2
+     - found here: the output common mode misses its reference by more than 20 mV
+       (+73.8 mV at ``ss_hot``), because the CMFB's transconductance was cut for ``pm_cmfb``
+     - medium
+     - none yet
+     - ``op.vocm_err_mv``
+   * - A3
+     - found here: the crossings break rows: at ``ss``, −40 °C, 1.62 V the all-off
+       solution of A4, at ``ff``, 125 °C, 1.62 V ``sat_margin`` (pMOS cascode, −134.2 mV)
+       and ``noise_fold`` (31.65 nV/√Hz), at ``ss`` with low R and C ``pm_cmfb`` (43.5°)
+     - high
+     - none yet; listed in ``brief:crossings:ccia``
+     - crossing run
+   * - A4
+     - found here: with XMZ the DC loop has an all-off solution (X 1.19 V, outputs near
+       1.6 V, trims and XMZ off, pair starved) that ngspice reaches at ``ff_cold`` in the
+       ``op`` and ``loop`` benches, and at ``ss``, −40 °C, 1.62 V; a nodeset of the
+       outputs does not prevent it
+     - high
+     - none yet; a start-up circuit is the next design step; the ``ff_cold`` items of
+       ``sat_margin`` and the ``pm_*`` rows stay in ``signoff/pending``
+     - ``ccia_sky130`` run, ``op`` and ``loop`` at ``ff_cold``
