@@ -19,11 +19,6 @@ IREF  0     iref  1u
 CLP   voutp 0     2p
 CLN   voutn 0     2p
 
-* The DC loop through the pseudo-resistors has a second, all-off solution
-* (X high, pair starved, bias lines floating) that ngspice can reach from
-* the kit netlist at ff_cold; the nodeset starts it at the output common mode.
-.nodeset v(voutp)={vdd/3} v(voutn)={vdd/3}
-
 .control
 noise v(voutp, voutn) vin dec 20 100 20meg
 setplot noise1

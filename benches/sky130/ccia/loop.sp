@@ -31,11 +31,6 @@ VAN   voutn_inj  voutn_drv  0
 IZP   0          voutp_inj  dc 0 ac 0
 IZN   0          voutn_inj  dc 0 ac 0
 
-* The DC loop through the pseudo-resistors has a second, all-off solution
-* (X high, pair starved, bias lines floating) that ngspice can reach from
-* the kit netlist at ff_cold; the nodeset starts it at the output common mode.
-.nodeset v(voutp)={vdd/3} v(voutn)={vdd/3}
-
 .control
 set filetype=ascii
 
