@@ -8,7 +8,9 @@ import re
 import shutil
 import subprocess
 
-from shrubcell import kits
+from spicelib import RawRead
+
+from shrubcell import StudyError, kits
 
 # Kit settings as the kit's spinit gives them; one thread per run
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -113,3 +115,31 @@ def run(deck, folder, names, kit="sky130"):
     if done.returncode != 0:
         raise SimError(f"ngspice ended with status {done.returncode}; see {folder / 'ngspice.log'}")
     return parse(text, names)
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+class Raw:
+    """One raw file that ngspice wrote, read with spicelib."""
+
+    def __init__(self, path):
+        self.path = pathlib.Path(path)
+        if not self.path.is_file():
+            raise StudyError(f"ngspice wrote no {self.path}")
+        try:
+            self.data = RawRead(str(self.path), verbose=False)
+        except Exception as error:
+            raise StudyError(f"{self.path} cannot be read: {error}") from error
+
+        # Refuse a file without a plot, because RawRead reads one that is cut in
+        # its header without an error
+        if not self.data.get_trace_names():
+            raise StudyError(f"{self.path} cannot be read: it holds no plot")
+
+    def wave(self, name):
+        try:
+            return self.data.get_trace(name).get_wave()
+        except (IndexError, KeyError) as error:
+            raise StudyError(f"{self.path} holds no trace {name}") from error

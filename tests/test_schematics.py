@@ -82,8 +82,8 @@ def test_cells_carry_the_drawn_devices(netlists):
     assert sorted(devices) == sorted([("YA", "P2", "A", "VDD"), ("YB", "P2", "B", "VDD"),
                                       ("YB", "P1", "A", "VDD"), ("YA", "P1", "B", "VDD")])
     text = (netlists / "pseudo_res.spice").read_text()
-    assert re.search(r"^XMA M A A A sky130_fd_pr__pfet_01v8 L=1 W=0.42 ", text, re.MULTILINE)
-    assert re.search(r"^XMB M B B B sky130_fd_pr__pfet_01v8 L=1 W=0.42 ", text, re.MULTILINE)
+    assert re.search(r"^XMA M A A A sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 ", text, re.MULTILINE)
+    assert re.search(r"^XMB M B B B sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 ", text, re.MULTILINE)
 
 
 def _body(text, cell):

@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 270 60 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 190 0 0 0 {name=l7 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 310 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -250 0 0 {name=DP
-W=4
+W=8
 L=8
 nf=1
 mult=1
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 270 -190 0 1 {name=l10 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 190 -250 0 0 {name=l11 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 310 -250 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -250 0 0 {name=P1
-W=2
+W=4
 L=8
 nf=1
 mult=1
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 520 60 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l19 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -250 0 0 {name=P2
-W=2
+W=4
 L=8
 nf=1
 mult=1
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 770 60 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 690 0 0 0 {name=l27 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 810 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=P3
-W=4
+W=8
 L=8
 nf=1
 mult=1
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 1190 0 0 0 {name=l39 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1310 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -250 0 0 {name=DPC
 W=0.5
-L=6
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 1270 -190 0 1 {name=l42 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1190 -250 0 0 {name=l43 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1310 -250 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=P5
-W=2
+W=4
 L=8
 nf=1
 mult=1
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1520 -310 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 -190 0 1 {name=l46 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1440 -250 0 0 {name=l47 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1560 -250 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=DV
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=DV
 W=1
 L=2
 nf=1
@@ -302,7 +302,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 -60 0 1 {name=l49 sig_type=std_logic lab=VREF}

@@ -51,7 +51,7 @@ C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=VTRIM}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 125 -500 0 0 {name=TA
-W=4
+W=8
 L=8
 nf=1
 mult=1
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 145 -440 0 1 {name=l2 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 65 -500 0 0 {name=l3 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 185 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 725 -500 0 0 {name=TB
-W=4
+W=8
 L=8
 nf=1
 mult=1

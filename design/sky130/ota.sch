@@ -120,7 +120,7 @@ C {devices/ipin.sym} -400 240 0 0 {name=p12 lab=VBL}
 C {devices/iopin.sym} -400 280 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} -400 320 0 0 {name=p14 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=MT
-W=4
+W=8
 L=8
 nf=1
 mult=32
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 1070 -40 0 1 {name=l38 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 990 -100 0 0 {name=l39 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1110 -100 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -350 0 0 {name=MP1
-W=8
+W=16
 L=1
 nf=1
 mult=1
@@ -318,7 +318,7 @@ C {devices/lab_pin.sym} 820 -290 0 1 {name=l42 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 740 -350 0 0 {name=l43 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 860 -350 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -350 0 0 {name=MP2
-W=8
+W=16
 L=1
 nf=1
 mult=1
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} 1070 -290 0 1 {name=l46 sig_type=std_logic lab=O1P}
 C {devices/lab_pin.sym} 990 -350 0 0 {name=l47 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1110 -350 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MU1
-W=4
+W=8
 L=8
 nf=1
 mult=3
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 820 -540 0 1 {name=l50 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 740 -600 0 0 {name=l51 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 860 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 -600 0 0 {name=MU2
-W=4
+W=8
 L=8
 nf=1
 mult=3

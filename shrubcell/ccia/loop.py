@@ -8,7 +8,6 @@ import pathlib
 import sys
 
 import numpy as np
-from spicelib import RawRead
 
 from shrubcell import StudyError, sim
 from shrubcell.ccia import bench, spice
@@ -37,27 +36,11 @@ SIGN_TOLERANCE = 1e-3
 # Raw files
 # ----------------------------------------------------------------------------
 
-class Raw:
+class Raw(sim.Raw):
     """One AC raw file of the run."""
 
-    def __init__(self, path):
-        self.path = pathlib.Path(path)
-        if not self.path.is_file():
-            raise StudyError(f"ngspice wrote no {self.path}")
-        try:
-            self.data = RawRead(str(self.path), verbose=False)
-        except Exception as error:
-            raise StudyError(f"{self.path} cannot be read: {error}") from error
-
-        # RawRead takes a file cut inside its header without an error
-        if not self.data.get_trace_names():
-            raise StudyError(f"{self.path} cannot be read: it holds no plot")
-
     def wave(self, name):
-        try:
-            values = np.asarray(self.data.get_trace(name).get_wave(), dtype=complex)
-        except (IndexError, KeyError) as error:
-            raise StudyError(f"{self.path} holds no trace {name}") from error
+        values = np.asarray(super().wave(name), dtype=complex)
         if not np.all(np.isfinite(values)):
             raise StudyError(f"{self.path}: trace {name} holds a value that is not finite")
         return values

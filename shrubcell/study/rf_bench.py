@@ -9,7 +9,6 @@ import pathlib
 import sys
 
 import numpy as np
-from spicelib import RawRead
 
 from shrubcell import KitError, LayoutError, StudyError, netlist, network, rg, sim, splits, sweep
 from shrubcell.study import yparam
@@ -105,28 +104,11 @@ write noise.raw {noise_vectors}
 # Raw files
 # ----------------------------------------------------------------------------
 
-class Raw:
+class Raw(sim.Raw):
     """One raw file that ngspice wrote in the run folder."""
 
     def __init__(self, folder, name):
-        self.path = pathlib.Path(folder) / name
-        if not self.path.is_file():
-            raise StudyError(f"ngspice wrote no {self.path}")
-        try:
-            self.data = RawRead(str(self.path), verbose=False)
-        except Exception as error:
-            raise StudyError(f"{self.path} cannot be read: {error}") from error
-
-        # Refuse a file without a plot, because RawRead reads one that is cut in
-        # its header without an error
-        if not self.data.get_trace_names():
-            raise StudyError(f"{self.path} cannot be read: it holds no plot")
-
-    def wave(self, name):
-        try:
-            return self.data.get_trace(name).get_wave()
-        except (IndexError, KeyError) as error:
-            raise StudyError(f"{self.path} holds no trace {name}") from error
+        super().__init__(pathlib.Path(folder) / name)
 
 
 def _kit(kit):

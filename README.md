@@ -57,8 +57,8 @@ The cells of the amplifier are listed in the following table, the top cell `ccia
 |--------------|-------------------------------------------------------------|----------|
 | `ch_in`      | A B YA YB P1 P2 VSS                                         | input chopper CH1, four `nfet_01v8_lvt` W=8 L=0.15 |
 | `ch_fb`      | A B YA YB P1 P2 VSS                                         | feedback chopper CH3, four `nfet_01v8` W=1 L=0.15 |
-| `ch_out`     | A B YA YB P1 P2 VDD                                         | output chopper CH2 (near 1.15 V), four `pfet_01v8_lvt` W=2 L=0.35 |
-| `pseudo_res` | A B                                                         | two `pfet_01v8` W=0.42 L=1 in series, gate and body of each on its own outer terminal |
+| `ch_out`     | A B YA YB P1 P2 VDD                                         | output chopper CH2 (near 1.2 V), four `pfet_01v8_lvt` W=2 L=0.35 |
+| `pseudo_res` | A B                                                         | two `pfet_01v8_lvt` W=0.42 L=20 in series, gate and body of each on its own outer terminal |
 | `clockgen`   | CLK RST PH1 PH2 VDD VSS                                     | NOR of CLK and RST, then two inverters: PH1 is CLK or RST, PH2 its complement |
 | `ota`        | INP INN OUTP OUTN PH1 PH2 VBP VCP VCN VBN VTRIM VBL VDD VSS | two-stage OTA, lvt pMOS pair into a folded cascode, `ch_out` between the stages, Miller capacitors with series resistors |
 | `cmfb`       | OUTP OUTN VREF VBP VTRIM VDD VSS                            | output common-mode sense, two lvt pMOS pairs comparing OUTP and OUTN with VREF |
