@@ -36,7 +36,7 @@ clockgen     ``xclk``        chopper phases PH1 = CLK or RST and PH2 = not PH1
 ch_in        ``xch1``        CH1, four ``nfet_01v8_lvt`` 8 / 0.15
 ch_out       ``xota.xch2``   CH2, four ``pfet_01v8_lvt`` 2 / 0.35 near 1.2 V
 ch_fb        ``xch3``        CH3, four ``nfet_01v8`` 1 / 0.15 at the outputs
-pseudo_res   ``xpr1/2``      two ``pfet_01v8`` 0.42 / 1, each with gate and body on its outer end
+pseudo_res   ``xpr1/2``      two ``pfet_01v8_lvt`` 0.42 / 20, each with gate and body on its outer end
 ============ =============== ================================================================
 
 A pseudo-resistor across each Cf gives X a DC path to the output common
@@ -48,6 +48,14 @@ of each ``RST`` switch is tied to its X node (an isolated p-well in the
 layout), so that no junction at X leaks to a rail. With the body on VSS the
 junction leakage of 10 fA was larger than the pseudo-resistor's current at
 27 °C and pulled X to 0.31 V in ``.op``.
+
+The pseudo-resistor is a compromise over temperature. Measured with 10 mV
+across it, the pair of ``pfet_01v8_lvt`` 0.42 / 20 reads 6.6 × 10^11 Ω at
+``tt``, 2.9 × 10^10 Ω at ``ss`` and 125 °C, 4.7 × 10^8 Ω at ``ff`` and 125 °C,
+and 4 × 10^12 Ω to 5 × 10^12 Ω at −40 °C. A pair of ``pfet_01v8`` 0.42 / 1 read
+more than 10^19 Ω at −40 °C. X then had no DC path that ngspice could resolve
+with ``gmin`` at 1e-15, and the ``.op`` at ``ff_cold`` stopped at a point that
+is not an equilibrium (a transient started from it moved at once).
 
 The common-mode feedback acts on the first stage. The two pairs of ``xcmfb``
 steer current into a diode whose voltage ``vtrim`` drives two trim devices
@@ -80,139 +88,156 @@ Port            Direction   Description
 
 The devices of the OTA, CMFB and bias are given in the following table, with
 their drain currents from an ngspice ``.op`` at ``tt`` (CLK high, RST low) of
-the same circuit written before the schematics, without the kit symbols'
-junction areas, on 2026-12-25. The gm, Cp and on-resistance figures of
-section 4 come from the same ``.op``.
-W is the width of one instance and ``mult`` the number of instances.
+the netlist of commit 0e46825. The gm, Cp and on-resistance figures of
+section 4 come from the same ``.op``. W is the width of one instance and
+``mult`` the number of instances.
 
 ================== ====================== ============ ====== ==========
 Device             Type                   W / L (µm)   mult   Id (µA)
 ================== ====================== ============ ====== ==========
-tail XMT           ``pfet_01v8``          4 / 8        32     15.9
-pair XM1, XM2      ``pfet_01v8_lvt``      20 / 1       20     7.96
-sinks XMS1, XMS2   ``nfet_01v8``          1 / 20       17     7.63
-trims XMR1, XMR2   ``nfet_01v8``          0.5 / 8      8      1.81
-start-up XMZ       ``nfet_01v8``          8 / 0.5      1      15.3
-nMOS cascodes      ``nfet_01v8_lvt``      10 / 1       1      1.48
-pMOS cascodes      ``pfet_01v8_lvt``      8 / 1        1      1.48
-top sources        ``pfet_01v8``          4 / 8        3      1.48
-second stage       ``pfet_01v8_lvt``      8 / 1        1      2.52
-second-stage loads ``nfet_01v8``          1 / 4        8      2.52
+tail XMT           ``pfet_01v8``          8 / 8        32     15.8
+pair XM1, XM2      ``pfet_01v8_lvt``      20 / 1       20     7.91
+sinks XMS1, XMS2   ``nfet_01v8``          1 / 20       17     7.37
+trims XMR1, XMR2   ``nfet_01v8``          0.5 / 8      8      1.98
+start-up XMZ       ``nfet_01v8``          8 / 0.5      1      14.7
+nMOS cascodes      ``nfet_01v8_lvt``      10 / 1       1      1.44
+pMOS cascodes      ``pfet_01v8_lvt``      16 / 1       1      1.44
+top sources        ``pfet_01v8``          8 / 8        3      1.44
+second stage       ``pfet_01v8_lvt``      8 / 1        1      2.32
+second-stage loads ``nfet_01v8``          1 / 4        8      2.32
 Cc                 ``cap_mim_m3_1``       30 / 20      1      (1.2 pF)
 Rz                 ``res_xhigh_po_0p35``  0.35 / 20    1      (114 kΩ)
-CMFB pairs         ``pfet_01v8_lvt``      1 / 8        1      0.23
-CMFB tails         ``pfet_01v8``          4 / 8        1      0.5
-bias mirrors       ``pfet_01v8``          2 or 4 / 8   1      0.25 or 0.5
+CMFB pairs         ``pfet_01v8_lvt``      1 / 8        1      0.25
+CMFB tails         ``pfet_01v8``          8 / 8        1      0.49
+bias mirrors       ``pfet_01v8``          4 or 8 / 8   1      0.29 or 0.49
 reference diode    ``nfet_01v8``          0.5 / 20     2      1.0 (IREF)
+CM reference       ``nfet_01v8_lvt``      1 / 2        1      0.29
 ================== ====================== ============ ====== ==========
 
 4 Choices
 =========
 
 ``fchop`` is 40 kHz, the 40th harmonic of the 1 kHz test tone. The pair's
-1/f corner lies below it: the held input noise reads 24.3 nV/√Hz at 40 kHz
-against 21.7 nV/√Hz white at ``tt`` (section 5).
+1/f corner lies below it: the held input noise reads 24.5 nV/√Hz at 40 kHz
+against 21.9 nV/√Hz white at ``tt`` (section 5).
 
-The pair is a ``pfet_01v8_lvt`` pair of 400 / 1 at 8 µA a side, with X and
-the output common mode near 0.6 V. A ``pfet_01v8`` pair would need its
+The pair is a ``pfet_01v8_lvt`` pair of 400 / 1 at 7.9 µA a side, with X and
+the output common mode near 0.5 V. A ``pfet_01v8`` pair would need its
 source above VDD (design review R20). Its gm of 144 µS at ``tt`` and the
 folding sinks of L = 20 µm keep the fold within the noise row. The pair was
 cut from the 9 µA to 10 µA of the budget to 8 µA so that the supply current
-stays 2 µA under its limit at every corner.
+stays more than 2 µA under its limit at every corner.
+
+The pMOS current sources (tail, top sources, CMFB tails and bias mirrors)
+run at half the overdrive of the first sizing (``pfet_01v8`` 8 / 8 units at
+0.5 µA), and the pMOS cascodes are 16 µm wide. That gave the pMOS cascodes
+89.6 mV of saturation margin at ``ss_hot`` against 28.6 mV before, and raised
+``pm_cmfb`` by 1.6° to 7.1°.
+
+The common-mode reference is an ``nfet_01v8_lvt`` diode at 0.29 µA, about
+0.50 V at ``tt``. With an ``nfet_01v8`` diode (0.69 V at ``ss``, −40 °C) the
+CMFB tails left the saturation at the slow and cold crossing.
 
 Cu is a ``cap_mim_m3_1`` of 7 × 7 µm, about 103 fF, so Cin is 10.3 pF a side.
 The pair's gate capacitance Cp is 0.85 pF at ``tt``, which costs 8 % of noise
 amplitude through the divider (Cin + Cf + Cp) / Cin.
 
 The Miller capacitor Cc of 1.2 pF and the nulling resistor Rz of 114 kΩ in
-series with it hold both modes. Rz is 3.7 / gm2 with gm2 = 32.7 µS at
-``tt``. A Cc of 0.6 pF left the common-mode loop at 2° to 21°.
+series with it hold both modes. Rz is 3.5 / gm2 with gm2 = 30.5 µS at
+``tt``. A Cc of 0.6 pF left the common-mode loop at 2° to 21° in the sketch
+that preceded the schematics.
 
 CH1 is four ``nfet_01v8_lvt`` of 8 / 0.15, twice the width of the 4.1 kΩ
 switch of design review R24. It reads 369 Ω at ``tt``, and the fold stays
-within its bound at ``ss``, −40 °C and 1.62 V (section 5).
+within its bound at ``ss``, −40 °C and 1.62 V (section 5). CH2 reads 3.3 kΩ
+and CH3 1.3 kΩ at ``tt``.
 
 5 Figures
 =========
 
 The figures of the design benches on the schematic are given in the
 following table. They come from ``signoff run signoff/ccia_sky130.toml`` on
-the drawn schematics of commit eff4dbb, 2026-12-25. At ``ff_cold`` the
-``.op`` of the ``op`` and ``loop`` benches reaches a second, all-off solution
-(section 7), so their figures there are not those of the working amplifier
-and the loop bench stops.
+the drawn schematics of commit 0e46825, 2026-12-25. The slow and cold column
+is the row ``noise_fold_cold`` (``ss``, −40 °C, 1.62 V).
 
-==================== ========= ========= ========== ============== ===========
-Figure               tt        ss_hot    ff_cold    ss, −40 °C,    Bound
-                                                    1.62 V
-==================== ========= ========= ========== ============== ===========
-sat_margin_mv        115.6     28.6      −285.7                    ≥ 0
-least device         top_p     pcas_p    pair_p
-vocm_err_mv          24.8      73.8      875.2                     (aim ±20)
-vx_v                 0.642     0.647     1.155
-idd_op_ua            28.16     27.89     28.80                     (limit 30)
-pm_normal_deg        93.9      94.3      (stops)                   ≥ 45
-ugf_normal_khz       158       124       (stops)
-pm_rst_deg           52.6      54.0      (stops)                   ≥ 45
-pm_cmfb_deg          55.4      58.1      (stops)                   ≥ 45
-vn_1k_held_nv        60.0      61.4      60.4       57.2
-vn_fchop_nv          24.3      28.9      21.6       21.4
-vn_white_nv          21.7      27.0      18.4       18.5
-vn_fold_nv           23.9      28.6      21.2       21.0           ≤ 31.1
-==================== ========= ========= ========== ============== ===========
+==================== ========= ========= ========= ============== ===========
+Figure               tt        ss_hot    ff_cold   ss, −40 °C,    Bound
+                                                   1.62 V
+==================== ========= ========= ========= ============== ===========
+sat_margin_mv        121.7     89.6      112.3                    ≥ 0
+least device         top_p     pcas_p    top_p
+vocm_err_mv          −6.0      18.2      −34.1                    (aim ±20)
+vx_v                 0.496     0.483     0.492
+idd_op_ua            27.46     27.23     27.74                    (limit 30)
+pm_normal_deg        93.4      93.4      92.7                     ≥ 45
+ugf_normal_khz       156       115       194
+pm_rst_deg           54.2      60.4      51.4                     ≥ 45
+pm_cmfb_deg          60.0      65.2      55.0                     ≥ 45
+vn_1k_held_nv        61.0      63.2      60.4      57.4
+vn_fchop_nv          24.5      29.2      21.8      21.7
+vn_white_nv          21.9      27.3      18.5      18.9
+vn_fold_nv           24.2      28.9      21.3      21.3           ≤ 31.1
+==================== ========= ========= ========= ============== ===========
 
 The white level at ``tt`` was compared with a hand value from the printed gm
 of the pair, the folding sinks, the trims and the top sources, the divider
 (Cin + Cf + Cp) / Cin and the on-resistance of CH1
-(``test_ccia_hand.py``). The bench reads 21.7 nV/√Hz against 17.4 nV/√Hz by
+(``test_ccia_hand.py``). The bench reads 21.9 nV/√Hz against 17.5 nV/√Hz by
 hand. The hand value leaves out the cascodes, the second stage and CH2. The
 supply current of the ``op`` bench agrees within 1 % with the sum of the
 drain currents of every device on VDD plus IREF. The three benches take
-3.8 s (``op``), 4.6 s (``loop``) and 4.6 s (``core_noise``) at ``tt`` on one
-core, each as one ``signoff sim`` call.
+3.4 s (``op``), 3.5 s (``loop``) and 3.9 s (``core_noise``) at ``tt`` on one
+core, each as one ``signoff sim`` call on commit 0e46825.
 
 6 Crossings
 ===========
 
 The three benches were run once on the schematic at the crossings with
 ``signoff sim benches/sky130/ccia/crossings.toml op loop core_noise
---schematic`` (commit eff4dbb, 2026-12-25), with the bounds of the own rows.
+--schematic`` (commit 0e46825, 2026-12-25), with the bounds of the own rows.
 The results are given in the following table.
 
 ======================= ========== ========== ========== =========== ========= =========
 Crossing                sat_margin vocm_err   pm_normal  pm_rst      pm_cmfb   vn_fold
                         (mV)       (mV)       (deg)      (deg)       (deg)     (nV/√Hz)
 ======================= ========== ========== ========== =========== ========= =========
-ss, −40 °C, 1.62 V      −113.8     282.8      (stops)    (stops)     (stops)   21.2
-ff, 125 °C, 1.62 V      −134.2     −7.2       91.4       52.8        57.7      31.7
-ss, 27 °C, low R and C  116.1      59.6       92.0       48.9        43.5      23.7
-ff, 27 °C, high R and C 77.4       −11.4      95.7       53.6        64.0      24.1
+ss, −40 °C, 1.62 V      30.3       31.7       95.8       59.6        50.5      21.5
+ff, 125 °C, 1.62 V      −187.8     −130.8     66.1       60.8        62.3      566.7
+ss, 27 °C, low R and C  125.0      34.9       91.5       51.4        46.9      24.1
+ff, 27 °C, high R and C 107.4      −49.4      95.2       55.4        71.1      24.3
 ======================= ========== ========== ========== =========== ========= =========
 
-At ``ss``, −40 °C and 1.62 V the ``op`` and ``loop`` benches reach the
-all-off solution of section 7 (5.4 µA of supply current). At ``ff``, 125 °C
-and 1.62 V the pMOS cascode falls out of saturation and the fold is
-0.55 nV/√Hz over its bound. At ``ss`` with low R and C, ``pm_cmfb`` is 1.5°
-short.
+At ``ff``, 125 °C and 1.62 V the amplifier does not work. X and both outputs
+sit near 0.27 V, the input pair is out of saturation (the fold nodes are at
+0.43 V to 0.52 V while the pair's VSG is only about 0.25 V there), and the
+CMFB pair that senses the low outputs is in its triode region, so the CMFB
+cannot lift them. A 300 µs transient started from this point stays there,
+so it is an equilibrium of the circuit and not a solver artefact. Every other
+crossing meets every bound.
 
 7 Open points
 =============
 
-The following points are not met and are listed in ``signoff/pending`` or in
-the design review.
+The following points are not met. They are listed in ``signoff/pending`` or
+in the design review.
 
-- At ``ff_cold`` the DC loop through the pseudo-resistors has a second
-  solution that ngspice reaches in the ``op`` and ``loop`` benches: X at
-  1.19 V, both outputs near 1.6 V, the CMFB trims and the start-up device off
-  and the pair starved. A nodeset of the outputs at VDD/3 does not prevent it.
-  The ``core_noise`` bench reaches the intended point there. A start-up
-  circuit that removes the solution is the next design step.
-- The output common mode misses the CMFB reference by up to 73.8 mV at
-  ``ss_hot``. The CMFB pairs were put in strong inversion to hold ``pm_cmfb``
-  (a pair of 2 / 2 in weak inversion left 2° to 21°), which lowers the
-  CMFB transconductance against the corner-to-corner spread of the folding
+- The crossing at ``ff``, 125 °C and 1.62 V (section 6). The fold-node level
+  is set by an ``nfet_01v8`` diode and an ``nfet_01v8_lvt`` cascode, which do
+  not track the pair's VSG over temperature. Lowering the common-mode
+  reference moved the failure from the pMOS cascode's headroom to the pair's,
+  and a longer reference diode brought a second state at ``ff_cold``.
+- The output common mode misses the CMFB reference by more than 20 mV at
+  ``ff_cold`` (−34.1 mV) and at three crossings (up to −49.4 mV). The CMFB
+  pairs are in strong inversion to hold ``pm_cmfb`` (a pair of 2 / 2 in weak
+  inversion left 2° to 21° in the sketch), which keeps the CMFB
+  transconductance low against the corner-to-corner spread of the folding
   currents.
-- The crossings in section 6 that miss a bound.
+- Rz is 3.5 / gm2, below the five times 1/gm2 of design review R38, and
+  ``pm_rst`` is 51.4° at ``ff_cold``.
+- The pseudo-resistor reads 4.7 × 10^8 Ω at ``ff`` and 125 °C. By the
+  estimate T / (4 R Cf) it leaks about 13 % of the charge that Cf moves in a
+  chopper half-period there, against 0.2 % at ``ss_hot``. The gain bench of
+  the next item is to measure its effect.
 
 8 Offset budget
 ===============

@@ -219,17 +219,17 @@ pex, 28 s for the benches and 3 s for the two faults; the checks overlap.
 ==========================
 
 The three design benches of ``ccia_sky130`` were timed once each at ``tt``
-on one core (``taskset -c 3 signoff sim signoff/ccia_sky130.toml BENCH
---schematic --corner tt``) on the tree of commit , 2026-12-25, with the
+on one core (``taskset -c 5 signoff sim signoff/ccia_sky130.toml BENCH
+--schematic --corner tt``) on the tree of commit 0e46825, 2026-12-25, with the
 netlist of the drawn schematics in ``build/``. The times are given in the
 following table.
 
 ================ ============ ================================================
 Bench            Wall time    Note
 ================ ============ ================================================
-``op``           3.8 s        two ``.op`` runs, one per clock phase
-``loop``         4.6 s        six AC sweeps of 181 points in one ngspice run
-``core_noise``   4.6 s        one ``.noise`` sweep from 100 Hz to 20 MHz
+``op``           3.4 s        two ``.op`` runs, one per clock phase
+``loop``         3.5 s        six AC sweeps of 181 points in one ngspice run
+``core_noise``   3.9 s        one ``.noise`` sweep from 100 Hz to 20 MHz
 ================ ============ ================================================
 
 The whole ``signoff run signoff/ccia_sky130.toml`` runs them at three corners

@@ -600,9 +600,9 @@ faults. Runs named here were made on 2026-12-25.
 
 The findings of the review of the amplifier items that bear on the SKY130
 schematic and its design benches are listed in the following table. Figures
-are from the ``ccia_sky130`` run of commit eff4dbb (2026-12-25) on the schematic, and
-from the crossing run of ``benches/sky130/ccia/crossings.toml`` on the same
-commit.
+are from the ``ccia_sky130`` run of commit 0e46825 (2026-12-25) on the
+schematic, and from the crossing run of ``benches/sky130/ccia/crossings.toml``
+on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -616,23 +616,23 @@ commit.
    * - R20
      - a ``pfet_01v8`` pair needs its source above VDD
      - high
-     - ``pfet_01v8_lvt`` pair 400 / 1, X and output common mode near 0.6 V
-     - ``sat_margin`` row (least 28.6 mV at ``ss_hot``; ``ff_cold`` see A4)
+     - ``pfet_01v8_lvt`` pair 400 / 1, X and output common mode near 0.5 V
+     - ``sat_margin`` row (least 89.6 mV, at ``ss_hot``)
    * - R21
      - folding sinks add about as much noise as the pair
      - high
      - sinks ``nfet_01v8`` 1 / 20, trims 0.5 / 8 in strong inversion
-     - ``noise_fold`` row (28.6 nV/√Hz at ``ss_hot``)
+     - ``noise_fold`` row (28.9 nV/√Hz at ``ss_hot``)
    * - R22, R23, R38
      - the Miller compensation alone cannot hold the unity-feedback ``RST`` loop
      - high
-     - permanent Rz of 114 kΩ (3.7 / gm2) in series with Cc of 1.2 pF, no current cut
-     - ``pm_rst`` row (52.6° at ``tt``, 54.0° at ``ss_hot``; ``ff_cold`` see A4)
+     - permanent Rz of 114 kΩ (3.5 / gm2) in series with Cc of 1.2 pF, no current cut
+     - ``pm_rst`` row (51.4° to 60.4°)
    * - R24, R42
      - CH1 sized for the hot corner reads 44 to 52 nV/√Hz slow and cold
      - high
      - CH1 ``nfet_01v8_lvt`` 8 / 0.15 (369 Ω at ``tt``)
-     - ``noise_fold_cold`` row (21.0 nV/√Hz at ``ss``, −40 °C, 1.62 V)
+     - ``noise_fold_cold`` row (21.3 nV/√Hz at ``ss``, −40 °C, 1.62 V)
    * - R25
      - a least margin over every device is negative because of the switches
      - high
@@ -652,7 +652,7 @@ commit.
      - gate leakage through a 1 TΩ pseudo-resistor moves X unseen
      - medium
      - X printed by the ``op`` bench
-     - ``op.vx_v`` (0.642 V at ``tt``, 0.647 V at ``ss_hot``)
+     - ``op.vx_v`` (0.483 V to 0.496 V)
    * - R34
      - unchopped nMOS cascodes above CH2 leave about 25 µV of offset per mV
      - high
@@ -662,13 +662,13 @@ commit.
      - a CMFB of high gain rings after every chopper edge
      - medium
      - CMFB pairs ``pfet_01v8_lvt`` 1 / 8 in strong inversion, trims in parallel with the sinks
-     - ``pm_cmfb`` row (55.4° at ``tt``, 58.1° at ``ss_hot``); the chopped check waits for
-       the transient benches
+     - ``pm_cmfb`` row (55.0° to 65.2°); the chopped check waits for the transient benches
    * - R40
      - listed devices cannot be found after extraction
      - high
      - devices found by terminal nets in the flat netlist, worst finger taken
-     - ``test_ccia_spice.py``, ``test_ccia_op.py``
+     - ``test_ccia_spice.py``, ``test_ccia_op.py``, ``test_ccia_hand.py`` (both lists on the
+       drawn netlist)
    * - R43
      - the default ``gmin`` pulls X in ``.op``
      - medium
@@ -680,26 +680,27 @@ commit.
        X high, the pair off and both outputs at VDD
      - high
      - start-up device ``XMZ`` in series with the main sinks, gated by the CMFB
-     - ``op`` bench reaches the intended point at ``tt`` and ``ss_hot``; see A4
+     - ``op`` bench at every corner reaches the working amplifier
    * - A2
      - found here: the output common mode misses its reference by more than 20 mV
-       (+73.8 mV at ``ss_hot``), because the CMFB's transconductance was cut for ``pm_cmfb``
+       (−34.1 mV at ``ff_cold``, up to −49.4 mV at the crossings), because the CMFB's
+       transconductance was cut for ``pm_cmfb``
      - medium
      - none yet
      - ``op.vocm_err_mv``
    * - A3
-     - found here: the crossings break rows: at ``ss``, −40 °C, 1.62 V the all-off
-       solution of A4, at ``ff``, 125 °C, 1.62 V ``sat_margin`` (pMOS cascode, −134.2 mV)
-       and ``noise_fold`` (31.65 nV/√Hz), at ``ss`` with low R and C ``pm_cmfb`` (43.5°)
+     - found here: at ``ff``, 125 °C, 1.62 V the amplifier sits at X near 0.27 V with the
+       pair out of saturation and the CMFB pair in triode, an equilibrium that a 300 µs
+       transient keeps (``sat_margin`` −187.8 mV, ``noise_fold`` 566.7 nV/√Hz)
      - high
      - none yet; listed in ``brief:crossings:ccia``
      - crossing run
    * - A4
-     - found here: with XMZ the DC loop has an all-off solution (X 1.19 V, outputs near
-       1.6 V, trims and XMZ off, pair starved) that ngspice reaches at ``ff_cold`` in the
-       ``op`` and ``loop`` benches, and at ``ss``, −40 °C, 1.62 V; a nodeset of the
-       outputs does not prevent it
+     - found here: with pseudo-resistors of ``pfet_01v8`` 0.42 / 1 (more than 10^19 Ω at
+       −40 °C) the ``.op`` at ``ff_cold`` stopped at a point that is not an equilibrium
+       (X 1.19 V, outputs near 1.6 V, a transient moved away at once), so ``sat_margin``
+       and the ``pm_*`` rows failed there
      - high
-     - none yet; a start-up circuit is the next design step; the ``ff_cold`` items of
-       ``sat_margin`` and the ``pm_*`` rows stay in ``signoff/pending``
-     - ``ccia_sky130`` run, ``op`` and ``loop`` at ``ff_cold``
+     - pseudo-resistors of ``pfet_01v8_lvt`` 0.42 / 20 (4 × 10^12 Ω at −40 °C,
+       2.9 × 10^10 Ω at ``ss``, 125 °C)
+     - ``ccia_sky130`` run at ``ff_cold``
