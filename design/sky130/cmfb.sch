@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 870 -310 0 1 {name=l21 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 870 -190 0 1 {name=l22 sig_type=std_logic lab=VZ}
 C {devices/lab_pin.sym} 790 -250 0 0 {name=l23 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 910 -250 0 1 {name=l24 sig_type=std_logic lab=SB}
-C {sky130_fd_pr/nfet_01v8.sym} 250 50 0 0 {name=DO
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 50 0 0 {name=DO
 W=0.5
 L=8
 nf=1
@@ -169,14 +169,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 270 -10 0 1 {name=l25 sig_type=std_logic lab=VTRIM}
 C {devices/lab_pin.sym} 270 110 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 190 50 0 0 {name=l27 sig_type=std_logic lab=VTRIM}
 C {devices/lab_pin.sym} 310 50 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=DR
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 50 0 0 {name=DR
 W=0.5
 L=8
 nf=1
@@ -187,7 +187,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -10 0 1 {name=l29 sig_type=std_logic lab=VZ}

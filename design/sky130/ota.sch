@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 270 -60 0 1 {name=l17 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 270 60 0 1 {name=l18 sig_type=std_logic lab=SS}
 C {devices/lab_pin.sym} 190 0 0 0 {name=l19 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 310 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MR1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MR1
 W=0.5
 L=8
 nf=1
@@ -220,14 +220,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 190 0 1 {name=l21 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -60 250 0 0 {name=l23 sig_type=std_logic lab=VTRIM}
 C {devices/lab_pin.sym} 60 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 250 0 0 {name=MR2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 250 0 0 {name=MR2
 W=0.5
 L=8
 nf=1
@@ -238,14 +238,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 270 190 0 1 {name=l25 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 270 310 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 190 250 0 0 {name=l27 sig_type=std_logic lab=VTRIM}
 C {devices/lab_pin.sym} 310 250 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MZ
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=MZ
 W=8
 L=0.5
 nf=1
@@ -256,7 +256,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -60 0 1 {name=l29 sig_type=std_logic lab=SS}
