@@ -59,7 +59,7 @@ is not an equilibrium (a transient started from it moved at once).
 
 The common-mode feedback acts on the first stage. The two pairs of ``xcmfb``
 steer current into a diode whose voltage ``vtrim`` drives two trim devices
-in parallel with the folding sinks, 8 units of ``nfet_01v8`` 0.5 / 8 a side.
+in parallel with the folding sinks, 8 units of ``nfet_01v8_lvt`` 0.5 / 8 a side.
 A start-up device ``xota.XMZ`` in series with the main sinks is gated by the
 same ``vtrim``. Without it the DC loop through the pseudo-resistors (X equals
 the output common mode) has a second solution with X high, the pair off and
@@ -88,7 +88,7 @@ Port            Direction   Description
 
 The devices of the OTA, CMFB and bias are given in the following table, with
 their drain currents from an ngspice ``.op`` at ``tt`` (CLK high, RST low) of
-the netlist of commit 0e46825. The gm, Cp and on-resistance figures of
+the netlist of commit b4c33a6. The gm, Cp and on-resistance figures of
 section 4 come from the same ``.op``. W is the width of one instance and
 ``mult`` the number of instances.
 
@@ -97,9 +97,9 @@ Device             Type                   W / L (µm)   mult   Id (µA)
 ================== ====================== ============ ====== ==========
 tail XMT           ``pfet_01v8``          8 / 8        32     15.8
 pair XM1, XM2      ``pfet_01v8_lvt``      20 / 1       20     7.91
-sinks XMS1, XMS2   ``nfet_01v8``          1 / 20       17     7.37
-trims XMR1, XMR2   ``nfet_01v8``          0.5 / 8      8      1.98
-start-up XMZ       ``nfet_01v8``          8 / 0.5      1      14.7
+sinks XMS1, XMS2   ``nfet_01v8``          1 / 20       17     7.47
+trims XMR1, XMR2   ``nfet_01v8_lvt``      0.5 / 8      8      1.88
+start-up XMZ       ``nfet_01v8_lvt``      8 / 0.5      1      14.9
 nMOS cascodes      ``nfet_01v8_lvt``      10 / 1       1      1.44
 pMOS cascodes      ``pfet_01v8_lvt``      16 / 1       1      1.44
 top sources        ``pfet_01v8``          8 / 8        3      1.44
@@ -107,7 +107,7 @@ second stage       ``pfet_01v8_lvt``      8 / 1        1      2.32
 second-stage loads ``nfet_01v8``          1 / 4        8      2.32
 Cc                 ``cap_mim_m3_1``       30 / 20      1      (1.2 pF)
 Rz                 ``res_xhigh_po_0p35``  0.35 / 20    1      (114 kΩ)
-CMFB pairs         ``pfet_01v8_lvt``      1 / 8        1      0.25
+CMFB pairs         ``pfet_01v8_lvt``      1 / 8        1      0.24
 CMFB tails         ``pfet_01v8``          8 / 8        1      0.49
 bias mirrors       ``pfet_01v8``          4 or 8 / 8   1      0.29 or 0.49
 reference diode    ``nfet_01v8``          0.5 / 20     2      1.0 (IREF)
@@ -117,9 +117,17 @@ CM reference       ``nfet_01v8_lvt``      1 / 2        1      0.29
 4 Choices
 =========
 
+The figures of the earlier sizings below are from the ``ccia_sky130`` runs of
+their commits on 2026-12-25: the pMOS current sources before and after their
+change are those of commits 7531401 and 0e46825, and the trims before and
+after theirs those of 0e46825 and b4c33a6. The figures of trial sizings that
+were never committed (a larger Rz here, the cascode bias of section 7) come
+from ``signoff sim`` runs of the same benches on netlists edited from commit
+0e46825 or b4c33a6 on the same day.
+
 ``fchop`` is 40 kHz, the 40th harmonic of the 1 kHz test tone. The pair's
-1/f corner lies below it: the held input noise reads 24.5 nV/√Hz at 40 kHz
-against 21.9 nV/√Hz white at ``tt`` (section 5).
+1/f corner lies below it: the held input noise reads 23.1 nV/√Hz at 40 kHz
+against 21.6 nV/√Hz white at ``tt`` (section 5).
 
 The pair is a ``pfet_01v8_lvt`` pair of 400 / 1 at 7.9 µA a side, with X and
 the output common mode near 0.5 V. A ``pfet_01v8`` pair would need its
@@ -132,7 +140,9 @@ The pMOS current sources (tail, top sources, CMFB tails and bias mirrors)
 run at half the overdrive of the first sizing (``pfet_01v8`` 8 / 8 units at
 0.5 µA), and the pMOS cascodes are 16 µm wide. That gave the pMOS cascodes
 89.6 mV of saturation margin at ``ss_hot`` against 28.6 mV before, and raised
-``pm_cmfb`` by 1.6° to 7.1°.
+``pm_cmfb`` by 1.6° to 7.1°. The trims, their diode in ``cmfb`` and XMZ were
+then made ``nfet_01v8_lvt``, which lowered the fold at ``ss_hot`` from
+28.9 nV/√Hz to 27.7 nV/√Hz and raised ``pm_cmfb`` by 1.1° to 2.9° more.
 
 The common-mode reference is an ``nfet_01v8_lvt`` diode at 0.29 µA, about
 0.50 V at ``tt``. With an ``nfet_01v8`` diode (0.69 V at ``ss``, −40 °C) the
@@ -144,8 +154,9 @@ amplitude through the divider (Cin + Cf + Cp) / Cin.
 
 The Miller capacitor Cc of 1.2 pF and the nulling resistor Rz of 114 kΩ in
 series with it hold both modes. Rz is 3.5 / gm2 with gm2 = 30.5 µS at
-``tt``. A Cc of 0.6 pF left the common-mode loop at 2° to 21° in the sketch
-that preceded the schematics.
+``tt``. A larger Rz of 148 kΩ (L = 26 µm, 4.5 / gm2) lowered ``pm_rst`` to
+43.8° at ``ff_cold``. A Cc of 0.6 pF left the common-mode loop at 2° to 21°
+in the sketch that preceded the schematics.
 
 CH1 is four ``nfet_01v8_lvt`` of 8 / 0.15, twice the width of the 4.1 kΩ
 switch of design review R24. It reads 369 Ω at ``tt``, and the fold stays
@@ -157,32 +168,32 @@ and CH3 1.3 kΩ at ``tt``.
 
 The figures of the design benches on the schematic are given in the
 following table. They come from ``signoff run signoff/ccia_sky130.toml`` on
-the drawn schematics of commit 0e46825, 2026-12-25. The slow and cold column
+the drawn schematics of commit b4c33a6, 2026-12-25. The slow and cold column
 is the row ``noise_fold_cold`` (``ss``, −40 °C, 1.62 V).
 
 ==================== ========= ========= ========= ============== ===========
 Figure               tt        ss_hot    ff_cold   ss, −40 °C,    Bound
                                                    1.62 V
 ==================== ========= ========= ========= ============== ===========
-sat_margin_mv        121.7     89.6      112.3                    ≥ 0
+sat_margin_mv        121.7     90.0      112.3                    ≥ 0
 least device         top_p     pcas_p    top_p
-vocm_err_mv          −6.0      18.2      −34.1                    (aim ±20)
-vx_v                 0.496     0.483     0.492
-idd_op_ua            27.46     27.23     27.74                    (limit 30)
-pm_normal_deg        93.4      93.4      92.7                     ≥ 45
-ugf_normal_khz       156       115       194
-pm_rst_deg           54.2      60.4      51.4                     ≥ 45
-pm_cmfb_deg          60.0      65.2      55.0                     ≥ 45
-vn_1k_held_nv        61.0      63.2      60.4      57.4
-vn_fchop_nv          24.5      29.2      21.8      21.7
-vn_white_nv          21.9      27.3      18.5      18.9
-vn_fold_nv           24.2      28.9      21.3      21.3           ≤ 31.1
+vocm_err_mv          7.8       36.2      −18.6                    (aim ±20)
+vx_v                 0.510     0.501     0.507
+idd_op_ua            27.46     27.23     27.73                    (limit 30)
+pm_normal_deg        93.4      93.5      92.7                     ≥ 45
+ugf_normal_khz       156       117       194
+pm_rst_deg           54.2      59.8      51.5                     ≥ 45
+pm_cmfb_deg          62.1      66.3      57.9                     ≥ 45
+vn_1k_held_nv        52.0      54.9      50.1      49.7
+vn_fchop_nv          23.1      27.9      20.1      20.5
+vn_white_nv          21.6      26.8      18.2      18.6
+vn_fold_nv           22.9      27.7      19.8      20.2           ≤ 31.1
 ==================== ========= ========= ========= ============== ===========
 
 The white level at ``tt`` was compared with a hand value from the printed gm
 of the pair, the folding sinks, the trims and the top sources, the divider
 (Cin + Cf + Cp) / Cin and the on-resistance of CH1
-(``test_ccia_hand.py``). The bench reads 21.9 nV/√Hz against 17.5 nV/√Hz by
+(``test_ccia_hand.py``). The bench reads 21.6 nV/√Hz against 17.5 nV/√Hz by
 hand. The hand value leaves out the cascodes, the second stage and CH2. The
 supply current of the ``op`` bench agrees within 1 % with the sum of the
 drain currents of every device on VDD plus IREF. The three benches take
@@ -194,26 +205,25 @@ core, each as one ``signoff sim`` call on commit 0e46825.
 
 The three benches were run once on the schematic at the crossings with
 ``signoff sim benches/sky130/ccia/crossings.toml op loop core_noise
---schematic`` (commit 0e46825, 2026-12-25), with the bounds of the own rows.
+--schematic`` (commit b4c33a6, 2026-12-25), with the bounds of the own rows.
 The results are given in the following table.
 
 ======================= ========== ========== ========== =========== ========= =========
 Crossing                sat_margin vocm_err   pm_normal  pm_rst      pm_cmfb   vn_fold
                         (mV)       (mV)       (deg)      (deg)       (deg)     (nV/√Hz)
 ======================= ========== ========== ========== =========== ========= =========
-ss, −40 °C, 1.62 V      30.3       31.7       95.8       59.6        50.5      21.5
-ff, 125 °C, 1.62 V      −187.8     −130.8     66.1       60.8        62.3      566.7
-ss, 27 °C, low R and C  125.0      34.9       91.5       51.4        46.9      24.1
-ff, 27 °C, high R and C 107.4      −49.4      95.2       55.4        71.1      24.3
+ss, −40 °C, 1.62 V      30.8       31.1       95.8       59.8        52.6      20.4
+ff, 125 °C, 1.62 V      −69.6      −58.3      75.3       51.0        60.2      201.3
+ss, 27 °C, low R and C  125.0      42.5       91.5       51.4        49.0      22.9
+ff, 27 °C, high R and C 121.1      −27.4      95.2       55.3        72.6      22.8
 ======================= ========== ========== ========== =========== ========= =========
 
 At ``ff``, 125 °C and 1.62 V the amplifier does not work. X and both outputs
-sit near 0.27 V, the input pair is out of saturation (the fold nodes are at
-0.43 V to 0.52 V while the pair's VSG is only about 0.25 V there), and the
-CMFB pair that senses the low outputs is in its triode region, so the CMFB
-cannot lift them. A 300 µs transient started from this point stays there,
-so it is an equilibrium of the circuit and not a solver artefact. Every other
-crossing meets every bound.
+sit near 0.36 V, the input pair is out of saturation (the fold nodes are at
+0.52 V while the pair's VSG is only about 0.19 V there), and the CMFB cannot
+lift the outputs. A 300 µs transient started from this point (with the CMFB
+trims still ``nfet_01v8``) stayed there, so it is an equilibrium of the
+circuit and not a solver artefact. Every other crossing meets every bound.
 
 7 Open points
 =============
@@ -224,16 +234,18 @@ in the design review.
 - The crossing at ``ff``, 125 °C and 1.62 V (section 6). The fold-node level
   is set by an ``nfet_01v8`` diode and an ``nfet_01v8_lvt`` cascode, which do
   not track the pair's VSG over temperature. Lowering the common-mode
-  reference moved the failure from the pMOS cascode's headroom to the pair's,
-  and a longer reference diode brought a second state at ``ff_cold``.
+  reference moved the failure from the pMOS cascode's headroom to the pair's.
+  An ``nfet_01v8_lvt`` diode for the cascode bias lowered the fold nodes there
+  to 0.43 V but cost 52 mV of saturation margin at ``ff_cold`` and 6° of
+  ``pm_rst``, and the crossing still failed.
 - The output common mode misses the CMFB reference by more than 20 mV at
-  ``ff_cold`` (−34.1 mV) and at three crossings (up to −49.4 mV). The CMFB
+  ``ss_hot`` (+36.2 mV) and at three crossings (up to +42.5 mV). The CMFB
   pairs are in strong inversion to hold ``pm_cmfb`` (a pair of 2 / 2 in weak
   inversion left 2° to 21° in the sketch), which keeps the CMFB
   transconductance low against the corner-to-corner spread of the folding
   currents.
 - Rz is 3.5 / gm2, below the five times 1/gm2 of design review R38, and
-  ``pm_rst`` is 51.4° at ``ff_cold``.
+  ``pm_rst`` is 51.5° at ``ff_cold``.
 - The pseudo-resistor reads 4.7 × 10^8 Ω at ``ff`` and 125 °C. By the
   estimate T / (4 R Cf) it leaks about 13 % of the charge that Cf moves in a
   chopper half-period there, against 0.2 % at ``ss_hot``. The gain bench of

@@ -600,7 +600,7 @@ faults. Runs named here were made on 2026-12-25.
 
 The findings of the review of the amplifier items that bear on the SKY130
 schematic and its design benches are listed in the following table. Figures
-are from the ``ccia_sky130`` run of commit 0e46825 (2026-12-25) on the
+are from the ``ccia_sky130`` run of commit b4c33a6 (2026-12-25) on the
 schematic, and from the crossing run of ``benches/sky130/ccia/crossings.toml``
 on the same commit.
 
@@ -617,22 +617,22 @@ on the same commit.
      - a ``pfet_01v8`` pair needs its source above VDD
      - high
      - ``pfet_01v8_lvt`` pair 400 / 1, X and output common mode near 0.5 V
-     - ``sat_margin`` row (least 89.6 mV, at ``ss_hot``)
+     - ``sat_margin`` row (least 90.0 mV, at ``ss_hot``)
    * - R21
      - folding sinks add about as much noise as the pair
      - high
-     - sinks ``nfet_01v8`` 1 / 20, trims 0.5 / 8 in strong inversion
-     - ``noise_fold`` row (28.9 nV/√Hz at ``ss_hot``)
+     - sinks ``nfet_01v8`` 1 / 20, trims ``nfet_01v8_lvt`` 0.5 / 8 in strong inversion
+     - ``noise_fold`` row (27.7 nV/√Hz at ``ss_hot``)
    * - R22, R23, R38
      - the Miller compensation alone cannot hold the unity-feedback ``RST`` loop
      - high
      - permanent Rz of 114 kΩ (3.5 / gm2) in series with Cc of 1.2 pF, no current cut
-     - ``pm_rst`` row (51.4° to 60.4°)
+     - ``pm_rst`` row (51.5° to 59.8°)
    * - R24, R42
      - CH1 sized for the hot corner reads 44 to 52 nV/√Hz slow and cold
      - high
      - CH1 ``nfet_01v8_lvt`` 8 / 0.15 (369 Ω at ``tt``)
-     - ``noise_fold_cold`` row (21.3 nV/√Hz at ``ss``, −40 °C, 1.62 V)
+     - ``noise_fold_cold`` row (20.2 nV/√Hz at ``ss``, −40 °C, 1.62 V)
    * - R25
      - a least margin over every device is negative because of the switches
      - high
@@ -652,7 +652,7 @@ on the same commit.
      - gate leakage through a 1 TΩ pseudo-resistor moves X unseen
      - medium
      - X printed by the ``op`` bench
-     - ``op.vx_v`` (0.483 V to 0.496 V)
+     - ``op.vx_v`` (0.501 V to 0.510 V)
    * - R34
      - unchopped nMOS cascodes above CH2 leave about 25 µV of offset per mV
      - high
@@ -662,7 +662,7 @@ on the same commit.
      - a CMFB of high gain rings after every chopper edge
      - medium
      - CMFB pairs ``pfet_01v8_lvt`` 1 / 8 in strong inversion, trims in parallel with the sinks
-     - ``pm_cmfb`` row (55.0° to 65.2°); the chopped check waits for the transient benches
+     - ``pm_cmfb`` row (57.9° to 66.3°); the chopped check waits for the transient benches
    * - R40
      - listed devices cannot be found after extraction
      - high
@@ -683,15 +683,15 @@ on the same commit.
      - ``op`` bench at every corner reaches the working amplifier
    * - A2
      - found here: the output common mode misses its reference by more than 20 mV
-       (−34.1 mV at ``ff_cold``, up to −49.4 mV at the crossings), because the CMFB's
+       (+36.2 mV at ``ss_hot``, up to +42.5 mV at the crossings), because the CMFB's
        transconductance was cut for ``pm_cmfb``
      - medium
      - none yet
      - ``op.vocm_err_mv``
    * - A3
-     - found here: at ``ff``, 125 °C, 1.62 V the amplifier sits at X near 0.27 V with the
-       pair out of saturation and the CMFB pair in triode, an equilibrium that a 300 µs
-       transient keeps (``sat_margin`` −187.8 mV, ``noise_fold`` 566.7 nV/√Hz)
+     - found here: at ``ff``, 125 °C, 1.62 V the amplifier sits at X near 0.36 V with the
+       pair out of saturation, an equilibrium that a 300 µs transient kept on an earlier
+       sizing (``sat_margin`` −69.6 mV, ``noise_fold`` 201.3 nV/√Hz)
      - high
      - none yet; listed in ``brief:crossings:ccia``
      - crossing run

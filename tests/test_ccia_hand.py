@@ -25,7 +25,7 @@ RATIO_LOW, RATIO_HIGH = 0.7, 1.4
 
 PAIR   = "m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt"
 SINK   = "m.xdut.xota.xms1.msky130_fd_pr__nfet_01v8"
-TRIM   = "m.xdut.xota.xmr1.msky130_fd_pr__nfet_01v8"
+TRIM   = "m.xdut.xota.xmr1.msky130_fd_pr__nfet_01v8_lvt"
 TOP    = "m.xdut.xota.xmu1.msky130_fd_pr__pfet_01v8"
 SWITCH = "m.xdut.xch1.xm1.msky130_fd_pr__nfet_01v8_lvt"
 
