@@ -47,15 +47,20 @@ feedback so that its offset is stored on Cin before chopping starts. The body
 of each ``RST`` switch is tied to its X node (an isolated p-well in the
 layout), so that no junction at X leaks to a rail. With the body on VSS the
 junction leakage of 10 fA was larger than the pseudo-resistor's current at
-27 °C and pulled X to 0.31 V in ``.op``.
+27 °C and pulled X to 0.31 V in ``.op`` (the SPICE sketch that preceded the
+schematics, 2026-12-25, outside signoff).
 
-The pseudo-resistor is a compromise over temperature. Measured with 10 mV
-across it, the pair of ``pfet_01v8_lvt`` 0.42 / 20 reads 6.6 × 10^11 Ω at
-``tt``, 2.9 × 10^10 Ω at ``ss`` and 125 °C, 4.7 × 10^8 Ω at ``ff`` and 125 °C,
-and 4 × 10^12 Ω to 5 × 10^12 Ω at −40 °C. A pair of ``pfet_01v8`` 0.42 / 1 read
-more than 10^19 Ω at −40 °C. X then had no DC path that ngspice could resolve
-with ``gmin`` at 1e-15, and the ``.op`` at ``ff_cold`` stopped at a point that
-is not an equilibrium (a transient started from it moved at once).
+The pseudo-resistor is a compromise over temperature. The figures below come
+from an ngspice ``.op`` of the devices alone with the kit's corner models on
+2026-12-25, outside signoff. With 10 mV across it, the pair of
+``pfet_01v8_lvt`` 0.42 / 20 reads 6.6 × 10^11 Ω at ``tt``, 2.9 × 10^10 Ω at
+``ss`` and 125 °C, 4.7 × 10^8 Ω at ``ff`` and 125 °C, and 4 × 10^12 Ω to
+5 × 10^12 Ω at −40 °C. One ``pfet_01v8`` 0.42 / 1 with gate on source passed
+8 × 10^-22 A at −40 °C with 0.3 V across it, so a pair of them is far above
+10^19 Ω there. X then had no DC path that ngspice could resolve with ``gmin``
+at 1e-15, and the ``.op`` at ``ff_cold`` of the ``ccia_sky130`` run of commit
+1cae35c stopped at a point that is not an equilibrium (a transient started
+from it moved at once).
 
 The common-mode feedback acts on the first stage. The two pairs of ``xcmfb``
 steer current into a diode whose voltage ``vtrim`` drives two trim devices

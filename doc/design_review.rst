@@ -674,7 +674,8 @@ on the same commit.
      - medium
      - ``gmin=1e-15`` in ``[spice] options``; the ``RST`` switch body on X, so no junction
        at X reaches a rail
-     - ``op.vx_v``; X read 0.31 V with the body on VSS in a sketch
+     - ``op.vx_v``; X read 0.31 V with the body on VSS in the SPICE sketch that preceded
+       the schematics (2026-12-25)
    * - A1
      - found here: the DC loop through the pseudo-resistors has a second solution with
        X high, the pair off and both outputs at VDD
@@ -703,4 +704,5 @@ on the same commit.
      - high
      - pseudo-resistors of ``pfet_01v8_lvt`` 0.42 / 20 (4 × 10^12 Ω at −40 °C,
        2.9 × 10^10 Ω at ``ss``, 125 °C)
-     - ``ccia_sky130`` run at ``ff_cold``
+     - ``ccia_sky130`` runs at ``ff_cold`` of commits 1cae35c (false point) and 7531401
+       (working amplifier)

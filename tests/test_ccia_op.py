@@ -203,7 +203,7 @@ def stand_in(tmp_path_factory):
     out = io.StringIO()
     with pytest.MonkeyPatch.context() as monkeypatch, contextlib.redirect_stdout(out):
         environment(monkeypatch, folder / "run", header(folder))
-        status = op.main(["--devices", str(CASES / "saturated.txt")])
+        status = op.main(["--devices", str(CASES / "saturated.txt"), "--vcm-net", "xbias_vcm"])
     return folder / "run", status, out.getvalue()
 
 
@@ -255,7 +255,7 @@ def test_entry_without_device_fails_before_any_run(tmp_path, monkeypatch, capsys
     with listed.open("a") as handle:
         handle.write("ghost      sky130_fd_pr__nfet_01v8        voutp        xp          vss\n")
     environment(monkeypatch, tmp_path / "run", header(tmp_path, kit=False))
-    assert op.main(["--devices", str(listed)]) == 1
+    assert op.main(["--devices", str(listed), "--vcm-net", "xbias_vcm"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert re.search(r"ccia op at tt: .*saturated\.txt:\d+: entry 'ghost .*' matches no device",
@@ -266,7 +266,7 @@ def test_entry_without_device_fails_before_any_run(tmp_path, monkeypatch, capsys
 @pytest.mark.parametrize("option, net", [("--vcm-net", "bias_vcm"), ("--xp-net", "xq")])
 def test_unknown_net_fails(tmp_path, monkeypatch, capsys, option, net):
     environment(monkeypatch, tmp_path / "run", header(tmp_path, kit=False))
-    assert op.main(["--devices", str(CASES / "saturated.txt"), option, net]) == 1
+    assert op.main(["--devices", str(CASES / "saturated.txt"), "--vcm-net", "xbias_vcm", option, net]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert f"ccia has no net {net}" in err
@@ -275,7 +275,7 @@ def test_unknown_net_fails(tmp_path, monkeypatch, capsys, option, net):
 def test_ngspice_error_prints_no_figure(tmp_path, monkeypatch, capsys):
     # Without the kit library every kit device is an unknown subcircuit
     environment(monkeypatch, tmp_path / "run", header(tmp_path, kit=False))
-    assert op.main(["--devices", str(CASES / "saturated.txt")]) == 1
+    assert op.main(["--devices", str(CASES / "saturated.txt"), "--vcm-net", "xbias_vcm"]) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert "ccia op at tt: ngspice" in err

@@ -173,7 +173,7 @@ def parser():
                                      description="ccia operating point at both clock phases")
     result.add_argument("--devices", type=pathlib.Path, default=pathlib.Path(DEVICES),
                         help="device list of the saturation margin")
-    result.add_argument("--vcm-net", default="xbias_vcm", help="common-mode reference net")
+    result.add_argument("--vcm-net", default="vcm", help="common-mode reference net")
     result.add_argument("--xp-net", default="xp", help="positive OTA input net")
     result.add_argument("--xn-net", default="xn", help="negative OTA input net")
     return result
