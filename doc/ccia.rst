@@ -45,10 +45,11 @@ the unchopped amplifier. While ``RST`` is high, ``clockgen`` holds PH1 and an
 ``nfet_01v8`` 2 / 0.15 across each Cf shorts it, which closes the OTA at unity
 feedback so that its offset is stored on Cin before chopping starts. The body
 of each ``RST`` switch is tied to its X node (an isolated p-well in the
-layout), so that no junction at X leaks to a rail. With the body on VSS the
-junction leakage of 10 fA was larger than the pseudo-resistor's current at
-27 °C and pulled X to 0.31 V in ``.op`` (the SPICE sketch that preceded the
-schematics, 2026-12-25, outside signoff).
+layout), so that no junction at X leaks to a rail, though its junction from
+the feedback node to X conducts hot under signal (section 7). With the body
+on VSS the junction leakage of 10 fA was larger than the pseudo-resistor's
+current at 27 °C and pulled X to 0.31 V in ``.op`` (the SPICE sketch that
+preceded the schematics, 2026-12-25, outside signoff).
 
 The pseudo-resistor is a compromise over temperature. The figures below come
 from an ngspice ``.op`` of the devices alone with the kit's corner models on
@@ -77,16 +78,22 @@ rise, ``vtrim`` falls and XMZ turns the main sinks off.
 The ports are listed in the following table, in the order of the
 subcircuit.
 
-=============== =========== ======================================================
+=============== =========== ===================================================================================
 Port            Direction   Description
-=============== =========== ======================================================
-``VINP VINN``   input       differential input, common mode at VDD/2
+=============== =========== ===================================================================================
+``VINP VINN``   input       differential input, common mode at VDD/2, from a source of at most 1 kΩ a side
 ``VOUTP VOUTN`` output      differential output, in phase with VINP - VINN, 2 pF load each
 ``CLK``         input       chopper clock at ``fchop``, rail to rail
-``RST``         input       start-up reset, active high
+``RST``         input       start-up reset, active high; hold VINP = VINN while it is high
 ``IREF``        input       1 µA bias reference, sunk by the block
 ``VDD VSS``     supply      1.8 V
-=============== =========== ======================================================
+=============== =========== ===================================================================================
+
+A higher source impedance lowers the gain and raises THD, because the chopped
+Cin loads the source like a resistance of about 1 / (4 ``fchop`` Cin) a side.
+A differential input present when ``RST`` falls is stored on Cin and appears
+at the output as a square wave at ``fchop`` until the pseudo-resistors
+discharge it, so the input must be at rest while ``RST`` is high.
 
 3 Devices
 =========
@@ -223,12 +230,14 @@ ss, 27 °C, low R and C  125.0      42.5       91.5       51.4        49.0      
 ff, 27 °C, high R and C 121.1      −27.4      95.2       55.3        72.6      22.8
 ======================= ========== ========== ========== =========== ========= =========
 
-At ``ff``, 125 °C and 1.62 V the amplifier does not work. X and both outputs
-sit near 0.36 V, the input pair is out of saturation (the fold nodes are at
-0.52 V while the pair's VSG is only about 0.19 V there), and the CMFB cannot
-lift the outputs. A 300 µs transient started from this point (with the CMFB
-trims still ``nfet_01v8``) stayed there, so it is an equilibrium of the
-circuit and not a solver artefact. Every other crossing meets every bound.
+At ``ff`` and 125 °C the amplifier does not work at any supply from 1.62 V to
+1.98 V. At 1.62 V, X and both outputs sit near 0.36 V, the input pair is out
+of saturation (the fold nodes are at 0.52 V while the pair's VSG is only
+about 0.19 V there), and the CMFB cannot lift the outputs. A 300 µs transient
+started from this point (with the CMFB trims still ``nfet_01v8``) stayed
+there, so it is an equilibrium of the circuit and not a solver artefact.
+Every other crossing meets the bounds of this table, but THD, which these
+benches do not measure, fails at ``ss``, −40 °C and 1.62 V (section 7).
 
 7 Open points
 =============
@@ -236,13 +245,24 @@ circuit and not a solver artefact. Every other crossing meets every bound.
 The following points are not met. They are listed in ``signoff/pending`` or
 in the design review.
 
-- The crossing at ``ff``, 125 °C and 1.62 V (section 6). The fold-node level
-  is set by an ``nfet_01v8`` diode and an ``nfet_01v8_lvt`` cascode, which do
-  not track the pair's VSG over temperature. Lowering the common-mode
-  reference moved the failure from the pMOS cascode's headroom to the pair's.
-  An ``nfet_01v8_lvt`` diode for the cascode bias lowered the fold nodes there
-  to 0.43 V but cost 52 mV of saturation margin at ``ff_cold`` and 6° of
-  ``pm_rst``, and the crossing still failed.
+- At ``ff`` and 125 °C the amplifier does not work at any supply from 1.62 V
+  to 1.98 V (section 6). The fold-node level is set by an ``nfet_01v8`` diode
+  and an ``nfet_01v8_lvt`` cascode, which do not track the pair's VSG over
+  temperature. Lowering the common-mode reference moved the failure from the
+  pMOS cascode's headroom to the pair's. An ``nfet_01v8_lvt`` diode for the
+  cascode bias lowered the fold nodes there to 0.43 V but cost 52 mV of
+  saturation margin at ``ff_cold`` and 6° of ``pm_rst``, and the crossing
+  still failed.
+- THD at 1 Vpp differential out fails the −60 dB row of the specification on
+  the schematic in two cases; the THD bench is not written yet. Hot, at
+  ``ss_hot`` and at ``tt``, 125 °C, 1.62 V, the junction of each ``RST`` switch
+  (``XSR1``, ``XSR2``) from its feedback node FBP or FBN to its body on X is
+  forward biased whenever that node swings below X, and it conducts at
+  125 °C, so X swings with the output and its level falls. Slow and cold, at
+  ``ss``, −40 °C and 1.62 V, the output common mode sits above its reference
+  (section 6) and the CMFB tails ``xcmfb.XTA`` and ``xcmfb.XTB`` leave
+  saturation at the output peaks, so the output common mode jumps at each
+  peak, mostly into H3.
 - The output common mode misses the CMFB reference by more than 20 mV at
   ``ss_hot`` (+36.2 mV) and at three crossings (up to +42.5 mV). The CMFB
   pairs are in strong inversion to hold ``pm_cmfb`` (a pair of 2 / 2 in weak

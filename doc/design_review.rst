@@ -706,3 +706,10 @@ on the same commit.
        2.9 × 10^10 Ω at ``ss``, 125 °C)
      - ``ccia_sky130`` runs at ``ff_cold`` of commits 1cae35c (false point) and 7531401
        (working amplifier)
+   * - A5
+     - found here: THD at 1 Vpp fails hot (``RST`` switch junction from feedback node to
+       body on X conducts) and at ``ss``, −40 °C, 1.62 V (CMFB tails leave saturation at
+       peaks)
+     - high
+     - none yet
+     - THD bench not written (``ccia_sky130:spec:thd``)
